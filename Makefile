@@ -1,0 +1,54 @@
+# vicwakesar build, tests and sign-off
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+CELLS := cdac comparator sar_logic
+KIT_LIB := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+SEQUENCER := build/synth/sequencer.spice
+
+.PHONY: all netlists synth check-rtl test signoff ci pending clean
+
+all: netlists synth
+
+netlists: $(NETLISTS)
+
+# xschem runs one at a time: several started together can exit with no netlist
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc -o build/xschem $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+synth: $(SEQUENCER)
+
+build/synth/sequencer.v: rtl/sequencer.sv flow/synth.ys
+	@mkdir -p build/synth
+	cp $(KIT_LIB) build/synth/tt.lib
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log flow/synth.ys
+
+$(SEQUENCER): build/synth/sequencer.v scripts/netlist_spice.tcl
+	tclsh scripts/netlist_spice.tcl $< $(KIT_SPICE) $@
+
+check-rtl:
+	@mkdir -p build/sim
+	iverilog -g2012 -Wall -o build/sim/sequencer_check rtl/sequencer.sv tb/sequencer_check.sv
+	vvp -n build/sim/sequencer_check
+
+test:
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run signoff/vicwakesar.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+ci: all check-rtl test pending signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,15 @@
+# Runs every tcltest file in tests/ and closes with one count line.
+package require tcltest 2
+namespace import tcltest::*
+
+configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 -verbose e
+set passed 0
+set failed 0
+proc tcltest::cleanupTestsHook {} {
+    variable numTests
+    set ::passed $numTests(Passed)
+    set ::failed $numTests(Failed)
+}
+runAllTests
+puts "tcltest: $passed passed, $failed failed"
+exit [expr {$failed > 0 || $passed == 0}]
