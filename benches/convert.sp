@@ -73,19 +73,18 @@ cready ready 0 20f
 .param tstop={13*period+2n}
 .tran 20p {tstop} 0 100p
 
-* average power of the twelve conversions, supply and references
-.meas tran supply_a avg i(vvdd) from={period} to={13*period}
-.meas tran refp_w avg par('v(refp_src)*i(vrefp_src)') from={period} to={13*period}
-.meas tran refn_w avg par('v(refn_src)*i(vrefn_src)') from={period} to={13*period}
-
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+save v(clk) v(inp_src) v(inn_src) v(done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.eoc)
++ i(vvdd) v(refp_src) i(vrefp_src) v(refn_src) i(vrefn_src)
 run
-let power_mw = 1e3*(abs(supply_a)*v(vdd)[0] + abs(refp_w) + abs(refn_w))
-print power_mw
+let supply = -i(vvdd)
+let refp_power = v(refp_src)*i(vrefp_src)
+let refn_power = v(refn_src)*i(vrefn_src)
 wrdata convert.txt v(clk) v(inp_src) v(inn_src) v(done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.eoc)
++ supply refp_power refn_power
 .endc
 
 .end

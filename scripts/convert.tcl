@@ -63,12 +63,27 @@ proc convert::figures {records} {
     return [list $error $margin]
 }
 
+# mean power in mW over the whole periods of the record, from the supply and
+# both references; a reference that sinks current still costs its magnitude
+proc convert::power_mw {table vdd} {
+    set time [waves::column $table time]
+    set rises [waves::crossings $time [waves::column $table v(clk)] [expr {$vdd / 2.0}] rise]
+    if {[llength $rises] < 2} { error "fewer than two rising clock edges" }
+    set from [lindex $rises 0]
+    set to [lindex $rises end]
+    set supply [waves::mean $time [waves::column $table supply] $from $to]
+    set positive [waves::mean $time [waves::column $table refp_power] $from $to]
+    set negative [waves::mean $time [waves::column $table refn_power] $from $to]
+    return [expr {1e3 * ($vdd * $supply + abs($positive) + abs($negative))}]
+}
+
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     if {![info exists env(SIGNOFF_DIR)] || ![info exists env(SIGNOFF_VDD)]} {
         puts stderr "SIGNOFF_DIR and SIGNOFF_VDD must be set"
         exit 2
     }
-    set records [convert::records [waves::read [file join $env(SIGNOFF_DIR) convert.txt]] $env(SIGNOFF_VDD)]
+    set table [waves::read [file join $env(SIGNOFF_DIR) convert.txt]]
+    set records [convert::records $table $env(SIGNOFF_VDD)]
     set index 0
     foreach record $records {
         lassign $record input ideal code slack
@@ -77,4 +92,5 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     lassign [convert::figures $records] error margin
     puts "code_error_lsb = $error"
     puts [format "margin_ns = %.3f" $margin]
+    puts [format "power_mw = %.4f" [convert::power_mw $table $env(SIGNOFF_VDD)]]
 }

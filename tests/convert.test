@@ -75,4 +75,25 @@ test convert-figures-2 {a code below its ideal counts as much as one above} -bod
     lindex [convert::figures {{0 33 31 9.0}}] 0
 } -result 2
 
+# 0.1 mA from 1.8 V and 10 uW from each reference, one drawn and one sunk
+proc powered {args} {
+    set table [one v(clk) {0 0 10e-9 1.8 22.5e-9 0 60e-9 1.8 72.5e-9 0} supply {0 1e-4} refp_power {0 -10e-6} refn_power {0 10e-6}]
+    foreach {name steps} $args { dict set table $name [dict get [table [dict create $name $steps]] $name] }
+    return $table
+}
+
+test convert-power-1 {supply and both references, in mW} -body {
+    format %.4f [convert::power_mw [powered] 1.8]
+} -result 0.2000
+
+test convert-power-2 {only whole periods between the first and last rising edges count} -body {
+    format %.3f [convert::power_mw [powered supply {0 1e-4 20e-9 2e-4 70e-9 1e-4}] 1.8]
+} -result 0.344
+
+test convert-power-3 {a record with one rising edge fails} -body {
+    set table [powered]
+    dict set table v(clk) [dict get [table {v(clk) {0 0 50e-9 1.8}}] v(clk)]
+    convert::power_mw $table 1.8
+} -returnCodes error -match glob -result {fewer than two*}
+
 cleanupTests

@@ -1,0 +1,168 @@
+Design failures
+===============
+
+Each failure met while building the slice, with its cause and the fix.
+
+Sequencer would not elaborate
+-----------------------------
+
+The first wake flag had an asynchronous reset from rst_n and an asynchronous
+set from pd. The SystemVerilog front end of Yosys refused it ("multiple
+asynchronous loads unsupported"). The flag is now set asynchronously by reset
+or power-down alike and cleared at the first counted edge. Reset then adds 32
+to the 128 it already owes, which the cap keeps at 128, so nothing changes in
+behaviour.
+
+Active-high clears left unmapped
+--------------------------------
+
+sky130_fd_sc_hd has no flop with an active-high asynchronous clear, so
+dfflibmap left the ready and wake flops unmapped and ``check -assert``
+stopped the build. The RTL now clears on the active-low ``awake``, which is
+rst_n and not pd.
+
+Sequencer under d_cosim started unknown
+---------------------------------------
+
+To save CPU we tried the sequencer RTL in ngspice's d_cosim for the long
+wakeup record. With rst_n low from time zero, Icarus saw no edge and every
+flop stayed unknown, so ready read as mid-rail. With a reset pulse added, it
+counted 117 cycles where the RTL check and the kit-cell transistors count
+128. The cause was not found, so the wakeup bench keeps the sequencer as
+kit-cell transistors, as the convert and standby benches do.
+
+Whole-slice CPU
+---------------
+
+The synthesized sequencer is 55 kit cells (596 MOSFETs). On its own it took
+8 minutes of CPU for 136 clock periods at tt in ngspice, about 3.6 s a
+period, because every device is evaluated at every time point whether or
+not it switches. The long benches were sized from this figure.
+
+cdac reference gates shared between bits
+----------------------------------------
+
+The first cut sent each reference through one gate per side, in series with
+the bit switches, to save logic. That shared node carried every bit's
+junctions, sagged on each step and took 0.8 to 0.95 ns to settle, and the
+sampling time constant was 0.32 ns at tt. Each bit now has its own gating
+(a NAND, a NOR and two inverters), so every bit switch connects straight to
+its reference pin.
+
+cdac sampling time constant too slow
+------------------------------------
+
+A 1.5 um unit with 2 um of lvt PMOS a unit put about 1 pF on the input node,
+0.33 ns at ss_cold against the 0.25 ns budget. The unit is now 1 x 1 um of
+cap_mim_m3_1 (2.65 fF, the minimum width), the switches are smaller, the
+bottom-plate side takes the smaller drain, and the weak side of each
+reference switch is small.
+
+cdac time constant measured wrongly
+-----------------------------------
+
+The first measurement used the bottom-plate voltage alone and a wrong 63 %
+level, which hid the top-switch resistance, and its second step came before
+the switches were fully on at ss_cold. It now measures the voltage across
+the capacitors, takes its levels from the step values, and steps at 21 ns.
+
+cdac logic leakage at 70 C
+--------------------------
+
+Standard pfet_01v8 at L = 0.15 um leaks about 3 nA/um at 70 C, which gave 63
+to 100 nA for the cdac's local logic. The PMOS of that logic is now hvt, and
+the cdac leaks under 1 nA.
+
+cdac input and DAC gain apart at ss_cold
+----------------------------------------
+
+With 32 um top-plate switches to vcmt, the channel charge split between the
+two sides by the input-switch resistance at each side's voltage, so the input
+and DAC gains differed by 1 % (0.14 LSB). Switches of 6 um to vcmt plus a
+10 um switch across the plates bring it to 0.05 LSB with the same time
+constant.
+
+cdac break-before-make overlap
+------------------------------
+
+A weak pull-up in the per-bit NAND left the bit-5 vrefp switch on for 0.2 ns
+after the input switches turned on at a rising trk. Resized gates (NAND
+6/6, NOR 2/8, inverter 3/6) cut the overlap to about 20 ps on the weak NMOS
+alone, and bit steps settle in 0.47 ns.
+
+Decks ran twice
+---------------
+
+A deck with a ``.meas`` card in the netlist and a ``run`` in its control
+section was simulated twice by ngspice in batch mode, and the power figure
+computed in the control section found no vector. Power is now measured in
+``scripts/convert.tcl`` from the written record, and no deck with a control
+section has a ``.meas`` card.
+
+Device bypass broke the conversion
+----------------------------------
+
+ngspice's ``bypass=1`` with KLU cut the CPU of the convert bench from 330 s
+to 117 s at tt, but the codes came out wrong by up to 34 LSB, because the
+latch's small early differences were skipped. No bench uses bypass.
+
+sar_logic conv glitch after a wake
+----------------------------------
+
+The ``tracked`` latch was set by clkg before trk had risen, so conv pulsed
+for 0.5 ns after pd fell. ``tracked`` is now set from trk, so a conversion
+starts only after a real track phase.
+
+sar_logic slow return to track after a stall
+--------------------------------------------
+
+The settle node recovered only through a minimum precharge PMOS, so latch
+stayed high 1.2 ns into the next track phase. That PMOS is now 1 um wide and
+clkg_n pulls conv down directly.
+
+caldone rose in track after a late reset release
+------------------------------------------------
+
+The open caldone latch took rst_n directly, so releasing rst_n after the slot
+raised caldone in the middle of tracking, close to the sequencer's edge. A
+catch node now remembers clr during the slot and withholds caldone.
+
+Share after a slot that never resolved
+--------------------------------------
+
+At ss, cal opened before latch had fallen, so the latch resolved on the DAC
+residue and a share followed. cal now opens only after latch has fallen, and
+share follows cal.
+
+resolved flag set too early or never reset at ss_cold
+-----------------------------------------------------
+
+The resolved window used cal, which rose one gate after valid fell, so the
+flag was set at the start of the slot. The window now opens when the slot
+latch fires. The precharge of the same flag also lost its ratioed fight with
+the weak feedback NMOS and stopped at 0.48 V, so the feedback pull-down is
+now cut by a series device gated by conv.
+
+Calibration slot over budget
+----------------------------
+
+The slot first took 5.0 ns and then 4.3 ns at tt against 4 ns, because slow
+timer ramps drove logic directly and the interlock gates were minimum size.
+The ramps are restored through inverters, the interlock gates are sized, and
+share ends from the restored timer output one gate after cal. eoc had also
+risen before share ended, so eoc and caldone now wait for the timer to finish
+and share to fall.
+
+Calibration hold too short at ff_hot
+------------------------------------
+
+A MOS delay gave a cal hold of 1.62 ns at ff_hot, under five preamplifier
+time constants. The hold timer is now res_high_po into a MIM capacitor, which
+gives 1.91 ns there and follows the preamplifier's own load resistors.
+
+Bit cycle too long
+------------------
+
+The settle delay's long device was gated by conv, which is heavily loaded and
+rises slowly, so a bit took 2.9 ns. It is now gated by the static
+``tracked``, with a shorter long device, and a bit takes 2.39 ns at tt.

@@ -1,0 +1,88 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=in}
+C {devices/opin.sym} -200 -170 0 0 {name=p2 lab=ramp}
+C {devices/opin.sym} -200 -140 0 0 {name=p3 lab=out}
+C {devices/iopin.sym} -200 -110 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} -200 -80 0 0 {name=p5 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=MPR
+W=1
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 -150 0 0 {name=l1 lab=in}
+C {devices/lab_pin.sym} 20 -180 0 1 {name=l2 lab=vdd}
+C {devices/lab_pin.sym} 20 -120 0 1 {name=l3 lab=ramp}
+C {devices/lab_pin.sym} 20 -150 0 1 {name=l4 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=MNR
+W=0.42
+L=lw
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 50 0 0 {name=l5 lab=in}
+C {devices/lab_pin.sym} 20 20 0 1 {name=l6 lab=ramp}
+C {devices/lab_pin.sym} 20 80 0 1 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 20 50 0 1 {name=l8 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 -50 0 0 {name=CR model=cap_mim_m3_1 W=cw L=cw MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 260 -80 0 1 {name=l9 lab=ramp}
+C {devices/lab_pin.sym} 260 -20 0 1 {name=l10 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -150 0 0 {name=MPO
+W=1.26
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 200 -150 0 0 {name=l11 lab=ramp}
+C {devices/lab_pin.sym} 240 -180 0 1 {name=l12 lab=vdd}
+C {devices/lab_pin.sym} 240 -120 0 1 {name=l13 lab=out}
+C {devices/lab_pin.sym} 240 -150 0 1 {name=l14 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 220 50 0 0 {name=MNO
+W=0.64
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 200 50 0 0 {name=l15 lab=ramp}
+C {devices/lab_pin.sym} 240 20 0 1 {name=l16 lab=out}
+C {devices/lab_pin.sym} 240 80 0 1 {name=l17 lab=vss}
+C {devices/lab_pin.sym} 240 50 0 1 {name=l18 lab=vss}
+T {Timer stage} -300 150 0 0 0.3 0.3 {}
+T {The long pull-down discharges the MIM capacitor slowly and the wide pull-up resets it in about 0.3 ns.} -300 180 0 0 0.3 0.3 {}

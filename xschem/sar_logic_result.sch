@@ -1,0 +1,145 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=run}
+C {devices/ipin.sym} -300 -170 0 0 {name=p2 lab=outp}
+C {devices/ipin.sym} -300 -140 0 0 {name=p3 lab=outn_n}
+C {devices/ipin.sym} -300 -110 0 0 {name=p4 lab=open}
+C {devices/ipin.sym} -300 -80 0 0 {name=p5 lab=open_n}
+C {devices/ipin.sym} -300 -50 0 0 {name=p6 lab=close}
+C {devices/ipin.sym} -300 -20 0 0 {name=p7 lab=close_n}
+C {devices/opin.sym} -200 10 0 0 {name=p8 lab=x}
+C {devices/iopin.sym} -200 40 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} -200 70 0 0 {name=p10 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=MPR
+W=0.42
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 -150 0 0 {name=l1 lab=run}
+C {devices/lab_pin.sym} 20 -180 0 1 {name=l2 lab=vdd}
+C {devices/lab_pin.sym} 20 -120 0 1 {name=l3 lab=x}
+C {devices/lab_pin.sym} 20 -150 0 1 {name=l4 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -150 0 0 {name=MP1
+W=0.42
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 200 -150 0 0 {name=l5 lab=close}
+C {devices/lab_pin.sym} 240 -180 0 1 {name=l6 lab=p1}
+C {devices/lab_pin.sym} 240 -120 0 1 {name=l7 lab=x}
+C {devices/lab_pin.sym} 240 -150 0 1 {name=l8 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 440 -150 0 0 {name=MP2
+W=0.42
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -150 0 0 {name=l9 lab=open_n}
+C {devices/lab_pin.sym} 460 -180 0 1 {name=l10 lab=p2}
+C {devices/lab_pin.sym} 460 -120 0 1 {name=l11 lab=p1}
+C {devices/lab_pin.sym} 460 -150 0 1 {name=l12 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 660 -150 0 0 {name=MP3
+W=0.42
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 -150 0 0 {name=l13 lab=outn_n}
+C {devices/lab_pin.sym} 680 -180 0 1 {name=l14 lab=vdd}
+C {devices/lab_pin.sym} 680 -120 0 1 {name=l15 lab=p2}
+C {devices/lab_pin.sym} 680 -150 0 1 {name=l16 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=MN1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 50 0 0 {name=l17 lab=close_n}
+C {devices/lab_pin.sym} 20 20 0 1 {name=l18 lab=x}
+C {devices/lab_pin.sym} 20 80 0 1 {name=l19 lab=n1}
+C {devices/lab_pin.sym} 20 50 0 1 {name=l20 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 220 50 0 0 {name=MN2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 200 50 0 0 {name=l21 lab=open}
+C {devices/lab_pin.sym} 240 20 0 1 {name=l22 lab=n1}
+C {devices/lab_pin.sym} 240 80 0 1 {name=l23 lab=n2}
+C {devices/lab_pin.sym} 240 50 0 1 {name=l24 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 440 50 0 0 {name=MN3
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 50 0 0 {name=l25 lab=outp}
+C {devices/lab_pin.sym} 460 20 0 1 {name=l26 lab=n2}
+C {devices/lab_pin.sym} 460 80 0 1 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 460 50 0 1 {name=l28 lab=vss}
+T {C2MOS result latch} -300 150 0 0 0.3 0.3 {}
+T {x is precharged high for the trial and then follows the comparator while open is high and close is low.} -300 180 0 0 0.3 0.3 {}
+T {Both stacks are off while the comparator is in reset, so the window opens and closes with margin on each side of the decision.} -300 210 0 0 0.3 0.3 {}
