@@ -11,9 +11,9 @@ KIT_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/synth/sequencer.spice
 
-.PHONY: all netlists synth check-rtl test signoff ci pending clean
+.PHONY: all netlists synth cosim check-rtl test signoff ci pending clean
 
-all: netlists synth
+all: netlists synth cosim
 
 netlists: $(NETLISTS)
 
@@ -32,6 +32,13 @@ build/synth/sequencer.v: rtl/sequencer.sv flow/synth.ys
 
 $(SEQUENCER): build/synth/sequencer.v scripts/netlist_spice.tcl
 	tclsh scripts/netlist_spice.tcl $< $(KIT_SPICE) $@
+
+# the sequencer RTL for d_cosim in the long wakeup record
+cosim: build/sim/sequencer.vvp
+
+build/sim/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p build/sim
+	iverilog -g2012 -o $@ $<
 
 check-rtl:
 	@mkdir -p build/sim

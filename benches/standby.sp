@@ -44,7 +44,8 @@ cd0 d0 0 20f
 cdone done 0 20f
 cready ready 0 20f
 
-.tran 0.1n {pd_start+pd_time} 0 2n
+* steps of up to 10 ns: only the mean current after settling is measured here
+.tran 1n {pd_start+pd_time} 0 10n
 
 .control
 set wr_singlescale

@@ -1,7 +1,7 @@
 * wakeup: reset, a slow ramp through the 128 calibration cycles, 1 us power-down, wake
 
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
-.include spice/vicwakesar.spice
+.include spice/vicwakesar_cosim.spice
 .param vdd=1.8
 .param period=50n
 .param edge=150p
@@ -14,7 +14,9 @@
 .param pd_end={pd_start+1u}
 .param tstop={pd_end+37*period}
 
-xdut vdd vss vinp vinn vrefp vrefn clk pd rst_n d5 d4 d3 d2 d1 d0 done ready vicwakesar
+* The sequencer runs from its RTL here, to keep this long record within budget.
+* rst_n starts high for 2 ns, because Icarus resets only on an edge.
+xdut vdd vss vinp vinn vrefp vrefn clk pd rst_n d5 d4 d3 d2 d1 d0 done ready vicwakesar_cosim
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
@@ -35,7 +37,7 @@ rinn inn_src vinn 200
 
 vclk clk_src 0 pulse(0 {vdd} {period} {edge} {edge} {period/4-edge} {period})
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 {period/2} 0 {period/2+edge} {vdd})
+vrst rst_src 0 pwl(0 {vdd} 2n {vdd} {2n+edge} 0 {period/2} 0 {period/2+edge} {vdd})
 rrst rst_src rst_n 50
 vpd pd_src 0 pwl(0 0 {pd_start} 0 {pd_start+edge} {vdd} {pd_end} {vdd} {pd_end+edge} 0)
 rpd pd_src pd 50

@@ -35,8 +35,10 @@ says plainly that none does yet; open cases are also rows of
      - blocks cold_offset and wake_offset
      - Aux tail at least 0.4 of the main tail, range at least 33 mV at
        ss_cold, step 0.4 to 0.7 mV near zero and at least 0.3 mV at 25 mV.
-     - Block bench ``benches/comparator_range.sp`` (DC sweep of the
-       differential V_cal) at tt; the other corners are not run yet.
+     - Block bench ``benches/comparator_cal.sp`` (DC sweep of the
+       differential V_cal): range 60.5 mV and step 0.63 mV near zero at tt,
+       range 48.3 mV at ss_cold (schematic, hand runs with the corner's
+       models). It is not a sign-off bench yet.
    * - 3
      - C_s charged to opposite rails makes the aux gates settle at vdd/2,
        which leaves the PMOS aux tail with 50 to 90 mV at ss_cold.
@@ -57,8 +59,9 @@ says plainly that none does yet; open cases are also rows of
      - The convert bench includes inputs at plus and minus (400 mV less 1/16
        LSB) and (400 mV less 1.5 LSB) and conversions right after them. The
        offset bench alternates a 1 LSB residue of either sign ahead of each
-       short. The paired +1 LSB and -1 LSB trip-point comparison is not run
-       yet.
+       short. A hand run with a constant +1 LSB and a constant -1 LSB residue
+       gave trip points 0.82 mV apart at tt, against 0.3 mV, so this case is
+       still open.
    * - 5
      - Twice full scale for 100 conversions leaves the preamp saturated at the
        short, so the loop walks to the end of its range while ready is high.

@@ -166,3 +166,98 @@ Bit cycle too long
 The settle delay's long device was gated by conv, which is heavily loaded and
 rises slowly, so a bit took 2.9 ns. It is now gated by the static
 ``tracked``, with a shorter long device, and a bit takes 2.39 ns at tt.
+
+Codes off by up to 5 LSB at ff_hot
+----------------------------------
+
+The convert bench at ff_hot gave codes up to 5 LSB high, while the
+comparator alone in the offset bench showed under 1 mV of offset there. A
+record of the preamplifier and latch inside the slice showed why: the latch
+fires about 0.2 ns after the equalizer opens, when the preamplifier output
+has reached only about half of its final value, and one decision with +31 mV
+between the top plates came out the wrong way. Inside the slice the
+comparator therefore behaves as if it had about 35 mV of offset at ff_hot,
+far more than the 12 conversions after reset can calibrate away. Not fixed
+yet: the latch needs to wait for the preamplifier to settle after each DAC
+step at the fast corner, or the preamplifier needs a shorter time constant.
+The offset bench needed ``trtol=1`` against numerical chatter in balanced
+decisions (see below), and the convert bench has not yet been run that way,
+so part of this error may be numerical. The row stays in
+``signoff/pending``, and the planted fault of the convert bench is aimed at
+the power row meanwhile, since a fault can only be caught by a row that
+passes without it.
+
+Conversion too slow at ss
+-------------------------
+
+At ss_cold and ss_hot the conversion ends 3.1 ns and 2.9 ns before the next
+rising clock edge, against the 5 ns the specification asks for. The bit
+cycle of sar_logic is about 3.3 ns there against the plan's 3.8 ns, but the
+real comparator decides more slowly in the slice than the block bench's
+stand-in. Not fixed yet. The row stays in ``signoff/pending``.
+
+Balanced decisions chattered numerically
+----------------------------------------
+
+With ngspice's default time-step control the balanced StrongARM of the
+offset bench decided wrongly by up to about 10 mV. The offset deck sets
+``trtol=1``, which removed it, and loosens reltol to 2e-3 to win back CPU;
+no trip point moved in the checks made.
+
+Uncalibrated offset near 10 mV sigma
+------------------------------------
+
+The StrongARM fired the moment the equalizer opened, so the preamplifier
+gave almost no gain at the decision. A slow NOR and a NAND now delay only the
+start of evaluation by about 0.3 ns, and the offset fell to about 6 mV rms
+(20 samples at tt) for about 0.2 ns more per decision. It is still above the
+plan's 5 mV, which is reported and not bound.
+
+Weak standard-Vt bias
+---------------------
+
+A standard-Vt diode needed 1.25 V of Vsg at 5 uA. The bias is now an lvt
+mirror under one standard-Vt header switched by pd, which also keeps every
+lvt path to vdd behind a standard-Vt switch in power-down.
+
+Preamplifier pair near triode at ff_hot
+---------------------------------------
+
+With 36 um loads the output common mode reached 0.65 V at ff_hot and the main
+pair neared triode. The loads are now 30 um, which leaves the gain at 3.2
+rather than the plan's 5.
+
+Floating top plates at the operating point
+------------------------------------------
+
+In the offset bench the first reset dragged vcmt to 0.2 V and shifted the
+uncalibrated trip by about 2 mV. The bench now holds the plates at vcmt
+during the clear.
+
+Ramp records written as garbage
+-------------------------------
+
+``wrdata`` of a vector slice wrote rows of the whole time scale. Each ramp is
+now copied into its own plot before it is written.
+
+Calibration bench servo ran away
+--------------------------------
+
+The DC servo of ``benches/comparator_cal.sp`` had positive feedback and found
+saturated solutions at plus and minus 4 V. Its sign is fixed and it is
+clamped with tanh.
+
+Store short of vcalh at ss_cold
+-------------------------------
+
+The lvt lift devices of 0.42 um left C_s short of vcalh at ss_cold, and the
+step away from zero fell to 0.28 mV. Devices of 0.84 um with 2.4 ns of latch
+high restore it to 0.41 mV.
+
+Offset deck too slow
+--------------------
+
+The offset deck first took 338 s of CPU, because of a 0.5 ns maximum step
+across the 100 us power-down and free-running pulse trains. Pulse counts
+for each block, fewer ramp decisions and a 50 ns maximum step bring it to 30
+to 50 s.
