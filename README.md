@@ -45,10 +45,13 @@ yet. `signoff/pending` lists every row that is not met.
 | power | at most 0.7 mW | 0.315 mW | tt | schematic, convert | met |
 | wake_offset, 20 samples | at most 3.1 mV | 1.23 / 1.23 / 1.23 / 2.05 mV | tt / ss_cold / ss_hot / ff_hot | schematic, offset | met |
 | cold_offset, 20 samples | at most 3.1 mV | 1.23 / 1.23 / 1.23 / 2.05 mV | tt / ss_cold / ss_hot / ff_hot | schematic, offset | met |
-| uncal_offset, 20 samples (reported) | none | 10.37 / 14.14 / 12.26 / 16.02 mV worst, 2.9 to 4.0 mV sigma | tt / ss_cold / ss_hot / ff_hot | schematic, offset | reported |
+| uncal_offset, 20 samples (reported) | none | 10.37 / 14.14 / 12.26 / 16.02 mV worst; about 5.9 mV rms at tt | tt / ss_cold / ss_hot / ff_hot | schematic, offset | reported |
 | wake_16 (stretch) | at most 3.1 mV | 1.5 / 1.23 / 1.23 / 2.05 mV | tt / ss_cold / ss_hot / ff_hot | schematic, offset | met |
 | rate_30 (stretch) | at least 5 ns | 2.93 ns | tt, 30 MS/s | schematic, convert | missed |
-STANDBY_ROWS
+| codes (missing codes on the slow ramp) | 0 | 0 | tt | schematic, wakeup | met |
+| ready_reset | exactly 128 cycles | 128 | tt | schematic, wakeup (sequencer in d_cosim) | met |
+| ready_wake | exactly 32 cycles | 32 | tt | schematic, wakeup (sequencer in d_cosim) | met |
+| standby | at most 1 uA | not measured yet (see below) | tt, 70 C | schematic, standby | open |
 | dnl, sndr, agree | | not built | | model | pending |
 | sequencer_bench, sequencer_reset, flow_setup, flow_hold, flow_violations | | not built | | | pending |
 
@@ -58,6 +61,13 @@ inside the slice behaves as if it had about 35 mV of offset, because the
 latch fires before the preamplifier has settled after each DAC step, and the
 codes come out up to 5 LSB high. `doc/failures.rst` records this and the slow
 corner's short margin.
+
+The standby bench was started once in this session and did not finish within
+its 60-minute limit while the offset and convert runs shared the machine, so
+its figure comes from the first CI run. The block benches put the
+power-down leakage at 70 C at 0.9 nA for the cdac, 6.8 nA for sar_logic with
+the clock running, 24.9 nA for the comparator, and 0.7 nA for the sequencer's
+kit cells (operating point), about 33 nA in all against 1 uA.
 
 ## Interface
 
@@ -114,4 +124,31 @@ is judged only by signoff's last line, and only `SIGNOFF PASS` is signed off.
 
 ## Benches
 
-BENCH_TABLE
+Sign-off benches, run by `signoff` at every corner that a row asks for:
+
+| Bench | Deck and measurement | What it does | CPU a run (measured here) |
+|---|---|---|---|
+| convert | `benches/convert.sp`, `scripts/convert.tcl` | twelve conversions of the whole slice at {fs}: inputs 1/16 LSB and 1.5 LSB inside full scale and 0.4 mV above transitions at several bits; code error, margin and power | about 5.5 min at tt (330 s alone, 6 min with other runs beside it) |
+| wakeup | `benches/wakeup.sp`, `scripts/wakeup.tcl` | reset, a slow ramp through the 128 calibration cycles, 1 us power-down, wake; missing codes and both ready counts | about 55 min at tt (one run, with other runs beside it) |
+| standby | `benches/standby.sp`, `scripts/standby.tcl` | three conversions, then 155 us of power-down at 70 C with the clock running; largest 1 us average of the supply current | over 60 min with other runs beside it; the limit is set at 110 min |
+| offset | `benches/offset.sp`, `scripts/trip.tcl` | comparator and loop with a DAC-like source; trip points with the loop frozen before calibration, after 128 cycles, and 16 and 32 cycles after a 100 us power-down | 30 to 52 s a sample |
+
+The whole slice costs about 25 s of CPU a conversion at tt with the sequencer
+as kit-cell transistors (596 MOSFETs of its own), and about 14 s with the
+sequencer in d_cosim, where ngspice also tightens trtol to 1. The wakeup
+record therefore runs the sequencer from its RTL through d_cosim
+(`spice/vicwakesar_cosim.spice`), while convert and standby keep its kit-cell
+transistors for timing and leakage. The time step is held at 100 ps in the
+active benches, because 250 ps or more with the trapezoidal rule gave codes
+wrong by up to 30 LSB.
+
+Block benches, run by hand while designing (schematic, tt):
+
+| Bench | Shows | CPU |
+|---|---|---|
+| `benches/cdac_settle.sp` | sampling time constant 0.164 ns, attenuation 0.747, transfer error 0.024 LSB, bit step settled to 1/8 LSB in 0.47 ns | 10.5 s |
+| `benches/cdac_leak.sp` | cdac leakage at 70 C, 0.9 nA in power-down | 7.7 s |
+| `benches/sar_logic_tb.sp` | one conversion per told code with a stand-in comparator: bit cycle 2.39 ns, slot 3.98 ns, margin 17.9 ns, share and caldone rules, power-down leakage 7 nA at 70 C | 49 to 67 s |
+| `benches/comparator_speed.sp` | decision 0.78 ns for 1 mV, preamplifier time constant 0.29 ns and gain 3.2 | 8 to 9 s |
+| `benches/comparator_cal.sp` | correction range 60.5 mV, step 0.63 mV near zero and at least 0.40 mV at 25 mV | 7 to 8 s |
+| `benches/comparator_leak.sp` | 24.9 nA in power-down at 70 C, C_cal droop of 36 uV differential in 100 us | 7 to 9 s |
