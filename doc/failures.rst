@@ -99,12 +99,16 @@ computed in the control section found no vector. Power is now measured in
 ``scripts/convert.tcl`` from the written record, and no deck with a control
 section has a ``.meas`` card.
 
-Device bypass broke the conversion
-----------------------------------
+Long time steps broke the conversion
+------------------------------------
 
-ngspice's ``bypass=1`` with KLU cut the CPU of the convert bench from 330 s
-to 117 s at tt, but the codes came out wrong by up to 34 LSB, because the
-latch's small early differences were skipped. No bench uses bypass.
+To save CPU we tried the convert bench with longer maximum steps. With the
+trapezoidal rule, codes came out wrong by 31 LSB with a 1 ns step, 28 LSB
+with 1 ns and KLU, 34 LSB with 1 ns, KLU and device bypass, and 9 LSB with
+250 ps, against 1 LSB with 100 ps (tt, with an early comparator). Gear
+integration with 250 ps gave 1 LSB but took 352 s against 330 s. The active
+benches therefore keep the trapezoidal rule with a 100 ps maximum step. The
+effect of bypass alone was not separated, and no bench uses it.
 
 sar_logic conv glitch after a wake
 ----------------------------------

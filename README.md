@@ -139,8 +139,8 @@ sequencer in d_cosim, where ngspice also tightens trtol to 1. The wakeup
 record therefore runs the sequencer from its RTL through d_cosim
 (`spice/vicwakesar_cosim.spice`), while convert and standby keep its kit-cell
 transistors for timing and leakage. The time step is held at 100 ps in the
-active benches, because 250 ps or more with the trapezoidal rule gave codes
-wrong by up to 30 LSB.
+active benches, because 250 ps with the trapezoidal rule gave codes wrong by
+9 LSB and 1 ns by 31 LSB.
 
 Block benches, run by hand while designing (schematic, tt):
 
