@@ -30,16 +30,17 @@ its section 3.5.1.
 
 Every figure below comes from the schematic netlists (xschem leaf cells, the
 kit's SPICE for the sequencer's cells) simulated in ngspice 45 by
-`signoff sim signoff/vicwakesar.toml BENCH --corner CORNER` on 2026-12-19 and
-20. Nothing is extracted from a layout yet, and the model rows have no model
-yet. `signoff/pending` lists every row that is not met.
+`signoff run signoff/vicwakesar.toml` inside `.ci/run`, in a fresh clone of
+commit 6b4e967 on 2026-12-20. Nothing is extracted from a layout yet, and the
+model rows have no model yet. `signoff/pending` lists every row that is not
+met.
 
 | Row | Limit | Value | Corner | Source | Status |
 |---|---|---|---|---|---|
 | rate (margin to the next clk rise) | at least 5 ns | 15.5 ns | tt | schematic, convert | met |
-| | | 3.09 ns | ss_cold | schematic, convert | missed |
-| | | 2.86 ns | ss_hot | schematic, convert | missed |
-| | | 21.4 ns | ff_hot | schematic, convert | met |
+| | | 2.99 ns | ss_cold | schematic, convert | missed |
+| | | 2.75 ns | ss_hot | schematic, convert | missed |
+| | | 21.3 ns | ff_hot | schematic, convert | met |
 | function (code error) | at most 1 LSB | 1 LSB | tt, ss_cold, ss_hot | schematic, convert | met |
 | | | 5 LSB | ff_hot | schematic, convert | missed |
 | power | at most 0.7 mW | 0.315 mW | tt | schematic, convert | met |
@@ -47,11 +48,11 @@ yet. `signoff/pending` lists every row that is not met.
 | cold_offset, 20 samples | at most 3.1 mV | 1.23 / 1.23 / 1.23 / 2.05 mV | tt / ss_cold / ss_hot / ff_hot | schematic, offset | met |
 | uncal_offset, 20 samples (reported) | none | 10.37 / 14.14 / 12.26 / 16.02 mV worst; about 5.9 mV rms at tt | tt / ss_cold / ss_hot / ff_hot | schematic, offset | reported |
 | wake_16 (stretch) | at most 3.1 mV | 1.5 / 1.23 / 1.23 / 2.05 mV | tt / ss_cold / ss_hot / ff_hot | schematic, offset | met |
-| rate_30 (stretch) | at least 5 ns | 2.93 ns | tt, 30 MS/s | schematic, convert | missed |
+| rate_30 (stretch) | at least 5 ns | 2.95 ns | tt, 30 MS/s | schematic, convert | missed |
 | codes (missing codes on the slow ramp) | 0 | 0 | tt | schematic, wakeup | met |
 | ready_reset | exactly 128 cycles | 128 | tt | schematic, wakeup (sequencer in d_cosim) | met |
 | ready_wake | exactly 32 cycles | 32 | tt | schematic, wakeup (sequencer in d_cosim) | met |
-| standby | at most 1 uA | not measured yet (see below) | tt, 70 C | schematic, standby | open |
+| standby | at most 1 uA | 0.051 uA | tt, 70 C | schematic, standby | met |
 | dnl, sndr, agree | | not built | | model | pending |
 | sequencer_bench, sequencer_reset, flow_setup, flow_hold, flow_violations | | not built | | | pending |
 
@@ -62,12 +63,10 @@ latch fires before the preamplifier has settled after each DAC step, and the
 codes come out up to 5 LSB high. `doc/failures.rst` records this and the slow
 corner's short margin.
 
-The standby bench was started once in this session and did not finish within
-its 60-minute limit while the offset and convert runs shared the machine, so
-its figure comes from the first CI run. The block benches put the
+The block benches put the
 power-down leakage at 70 C at 0.9 nA for the cdac, 6.8 nA for sar_logic with
 the clock running, 24.9 nA for the comparator, and 0.7 nA for the sequencer's
-kit cells (operating point), about 33 nA in all against 1 uA.
+kit cells (operating point), about 33 nA in all, beside the 51 nA that the standby bench measures for the whole slice with the clock running.
 
 ## Interface
 
@@ -129,8 +128,8 @@ Sign-off benches, run by `signoff` at every corner that a row asks for:
 | Bench | Deck and measurement | What it does | CPU a run (measured here) |
 |---|---|---|---|
 | convert | `benches/convert.sp`, `scripts/convert.tcl` | twelve conversions of the whole slice at {fs}: inputs 1/16 LSB and 1.5 LSB inside full scale and 0.4 mV above transitions at several bits; code error, margin and power | about 5.5 min at tt (330 s alone, 6 min with other runs beside it) |
-| wakeup | `benches/wakeup.sp`, `scripts/wakeup.tcl` | reset, a slow ramp through the 128 calibration cycles, 1 us power-down, wake; missing codes and both ready counts | about 55 min at tt (one run, with other runs beside it) |
-| standby | `benches/standby.sp`, `scripts/standby.tcl` | three conversions, then 155 us of power-down at 70 C with the clock running; largest 1 us average of the supply current | over 60 min with other runs beside it; the limit is set at 110 min |
+| wakeup | `benches/wakeup.sp`, `scripts/wakeup.tcl` | reset, a slow ramp through the 128 calibration cycles, 1 us power-down, wake; missing codes and both ready counts | about 45 min at tt |
+| standby | `benches/standby.sp`, `scripts/standby.tcl` | three conversions, then 155 us of power-down at 70 C with the clock running; largest 1 us average of the supply current | about 60 min at tt |
 | offset | `benches/offset.sp`, `scripts/trip.tcl` | comparator and loop with a DAC-like source; trip points with the loop frozen before calibration, after 128 cycles, and 16 and 32 cycles after a 100 us power-down | 30 to 52 s a sample |
 
 The whole slice costs about 25 s of CPU a conversion at tt with the sequencer
