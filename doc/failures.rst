@@ -21,15 +21,17 @@ dfflibmap left the ready and wake flops unmapped and ``check -assert``
 stopped the build. The RTL now clears on the active-low ``awake``, which is
 rst_n and not pd.
 
-Sequencer under d_cosim started unknown
----------------------------------------
+Sequencer under d_cosim started unknown and miscounted
+------------------------------------------------------
 
-To save CPU we tried the sequencer RTL in ngspice's d_cosim for the long
-wakeup record. With rst_n low from time zero, Icarus saw no edge and every
-flop stayed unknown, so ready read as mid-rail. With a reset pulse added, it
-counted 117 cycles where the RTL check and the kit-cell transistors count
-128. The cause was not found, so the wakeup bench keeps the sequencer as
-kit-cell transistors, as the convert and standby benches do.
+To save CPU the wakeup record runs the sequencer RTL in ngspice's d_cosim.
+With rst_n low from time zero, Icarus saw no edge and every flop stayed
+unknown, so ready read as mid-rail. The wakeup bench now holds rst_n high for
+2 ns first. After that it counted 117 cycles where the RTL check and the
+kit-cell transistors count 128: the input bridges had a band between 0.6 and
+1.2 V that passed an unknown, and 0 to x to 1 is two rising edges to the
+counter. The bridges now have one threshold at half the supply, and the
+count is 128.
 
 Whole-slice CPU
 ---------------
