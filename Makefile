@@ -11,7 +11,7 @@ KIT_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/synth/sequencer.spice
 
-.PHONY: all netlists synth cosim check-rtl test signoff ci pending clean
+.PHONY: all netlists synth cosim check-rtl test signoff ci pending clean block
 
 all: netlists synth cosim
 
@@ -47,6 +47,10 @@ check-rtl:
 
 test:
 	tclsh tests/all.tcl
+
+# one hand-run block bench at one corner: make block BENCH=comparator_speed CORNER=ss_cold
+block: netlists
+	tclsh scripts/block.tcl $(BENCH) $(CORNER)
 
 signoff: all
 	signoff run signoff/vicwakesar.toml

@@ -2,7 +2,8 @@
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include build/xschem/comparator.spice
 
-.param vdd=1.8 cdac=0.7p cpar=30f rdac=300
+.param vdd=1.8
+.param cdac=0.7p cpar=30f rdac=300
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0

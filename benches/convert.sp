@@ -2,7 +2,6 @@
 
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include spice/vicwakesar.spice
-.param vdd=1.8
 .param fs=20e6
 .param period={1/fs}
 .param edge=150p

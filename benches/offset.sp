@@ -2,7 +2,6 @@
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include build/xschem/comparator.spice
 
-.param vdd=1.8
 .param cdac=0.7p cpar=30f rdac=300 residue=12.5m
 .param span=6m steps=40 spanu=64m stepsu=64
 .param tcyc=20n tgrid=5n tpd=100u tclr=300n

@@ -2,7 +2,6 @@
 
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include spice/vicwakesar_cosim.spice
-.param vdd=1.8
 .param period=50n
 .param edge=150p
 
