@@ -1,9 +1,9 @@
 `timescale 1ns / 1ps
 // Wake-up sequencer of vicwakesar. It keeps the number of calibration cycles
 // still owed: rst_n sets it to 128, and a power-down (or reset) raises a wake
-// flag that adds 32, capped at 128, on the first counted cycle after waking.
-// Every rising edge of the gated clock with caldone high repays one cycle, and
-// ready is registered high on the edge that repays the last one.
+// flag that lifts the count to at least 32 on the first counted cycle after
+// waking. Every rising edge of the gated clock with caldone high repays one
+// cycle, and ready is registered high on the edge that repays the last one.
 module sequencer (
     input  logic clk,
     input  logic pd,
@@ -17,21 +17,21 @@ module sequencer (
 
     logic [7:0] owed;
     logic       wake;
-    logic [7:0] topped;
+    logic [7:0] owed_awake;
     logic [7:0] owed_next;
     logic       awake;
 
     // low in reset or power-down; every flop below clears on it
     assign awake = rst_n & ~pd;
 
-    // owed plus 32 capped at 128, taken on the first counted cycle after a wake
-    assign topped = (owed >= RESET_OWED - WAKE_OWED) ? RESET_OWED : owed + WAKE_OWED;
+    // the larger of owed and 32, taken on the first counted cycle after a wake
+    assign owed_awake = (owed > WAKE_OWED) ? owed : WAKE_OWED;
 
     always_comb begin
         if (!caldone)
             owed_next = owed;
         else if (wake)
-            owed_next = topped - 8'd1;
+            owed_next = owed_awake - 8'd1;
         else if (owed != 8'd0)
             owed_next = owed - 8'd1;
         else
@@ -45,8 +45,8 @@ module sequencer (
             owed <= owed_next;
     end
 
-    // Reset raises the flag too. It then adds nothing to the 128 already owed,
-    // and no flop has both an asynchronous set and reset.
+    // Reset raises the flag too. It then changes nothing, because 128 are
+    // already owed, and no flop has both an asynchronous set and reset.
     always_ff @(posedge clk or negedge awake) begin
         if (!awake)
             wake <= 1'b1;

@@ -73,14 +73,46 @@ module sequencer_check;
             expect_ready_after(32, $sformatf("wake, pd released %0.1f ns after the rising edge", release_times[i]));
         end
 
-        // a second power-down before ready tops the count up, capped at 128
+        // a power-down owes at least 32 and never adds to a longer count
         power_down(20.0);
         repeat (10) begin
             convert(1);
             @(posedge clk_free);
         end
         power_down(20.0);
-        expect_ready_after(32 + 22, "two wakes with 10 cycles between");
+        expect_ready_after(32, "two wakes with 10 cycles between");
+
+        power_down(20.0);
+        repeat (5) begin
+            convert(1);
+            @(posedge clk_free);
+        end
+        power_down(30.0);
+        repeat (20) begin
+            convert(1);
+            @(posedge clk_free);
+        end
+        power_down(6.0);
+        expect_ready_after(32, "three short wakes in a row");
+
+        // a power-down during the reset count leaves the rest of it owed
+        rst_n = 1'b0;
+        #100 rst_n = 1'b1;
+        repeat (100) begin
+            convert(1);
+            @(posedge clk_free);
+        end
+        power_down(20.0);
+        expect_ready_after(32, "power-down 100 cycles into the reset count");
+
+        rst_n = 1'b0;
+        #100 rst_n = 1'b1;
+        repeat (40) begin
+            convert(1);
+            @(posedge clk_free);
+        end
+        power_down(12.4);
+        expect_ready_after(88, "power-down 40 cycles into the reset count");
 
         // conversions without caldone repay nothing
         power_down(20.0);
