@@ -11,9 +11,9 @@ KIT_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/synth/sequencer.spice
 
-.PHONY: all netlists synth cosim check-rtl test signoff ci pending clean block
+.PHONY: all netlists synth cosim standby-nodes check-rtl test signoff ci pending clean block
 
-all: netlists synth cosim
+all: netlists synth cosim standby-nodes
 
 netlists: $(NETLISTS)
 
@@ -47,6 +47,13 @@ check-rtl:
 
 test:
 	tclsh tests/all.tcl
+
+# inner sar_logic nodes saved and dumped at the end of the standby record
+standby-nodes: build/standby/sar_logic_nodes.spice
+
+build/standby/sar_logic_nodes.spice: build/xschem/sar_logic.spice scripts/standby_nodes.tcl
+	@mkdir -p build/standby
+	tclsh scripts/standby_nodes.tcl $< sar_logic xdut.xcore.xlogic. $@
 
 # one hand-run block bench at one corner: make block BENCH=comparator_speed CORNER=ss_cold
 block: netlists

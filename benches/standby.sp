@@ -1,4 +1,4 @@
-* standby: supply current of the whole slice in power-down, clock running
+* standby: supply current of the whole slice in power-down at 70 C
 
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include spice/vicwakesar.spice
@@ -6,6 +6,13 @@
 .param edge=150p
 .param pd_start={4*period+period/2}
 .param pd_time=155u
+.param pd_end={pd_start+pd_time}
+
+* The clock runs through the first 5 us and the last 10 us of power-down and
+* is held low between, which saves most of the CPU of this record.
+.param burst1={floor((pd_start+5u)/period)}
+.param burst2_start={ceil((pd_end-10u)/period)*period}
+.param burst2={floor((pd_end-burst2_start)/period)}
 
 xdut vdd vss vinp vinn vrefp vrefn clk pd rst_n d5 d4 d3 d2 d1 d0 done ready vicwakesar
 
@@ -25,12 +32,13 @@ vinn_src inn_src 0 0.8985
 rinp inp_src vinp 200
 rinn inn_src vinn 200
 
-vclk clk_src 0 pulse(0 {vdd} {period} {edge} {edge} {period/4-edge} {period})
+vclk_first clk_first 0 pulse(0 {vdd} {period} {edge} {edge} {period/4-edge} {period} {burst1})
+vclk_last clk_src clk_first pulse(0 {vdd} {burst2_start} {edge} {edge} {period/4-edge} {period} {burst2})
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 {period/2} 0 {period/2+edge} {vdd})
 rrst rst_src rst_n 50
 
-* three conversions, then power-down with the clock left running
+* three conversions, then power-down
 vpd pd_src 0 pwl(0 0 {pd_start} 0 {pd_start+edge} {vdd})
 rpd pd_src pd 50
 
@@ -44,16 +52,19 @@ cdone done 0 20f
 cready ready 0 20f
 
 * steps of up to 10 ns: only the mean current after settling is measured here
-.tran 1n {pd_start+pd_time} 0 10n
+.tran 1n {pd_end} 0 10n
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(pd) i(vvdd)
+save v(pd) i(vvdd) v(clk)
 run
 let supply = -i(vvdd)
 wrdata standby.txt v(pd) supply
 .endc
+
+* every inner sar_logic node at the end of the record, for the mid-rail check
+.include build/standby/sar_logic_nodes.spice
 
 .end

@@ -267,3 +267,22 @@ The offset deck first took 338 s of CPU, because of a 0.5 ns maximum step
 across the 100 us power-down and free-running pulse trains. Pulse counts
 for each block, fewer ramp decisions and a 50 ns maximum step bring it to 30
 to 50 s.
+
+Corner supply overridden by the decks
+-------------------------------------
+
+Every sign-off deck set ``.param vdd=1.8`` after the corner header that
+signoff writes, and ngspice keeps the last definition of a parameter. The
+slow corners therefore ran at 1.8 V instead of 1.62 V, and ff_hot at 1.8 V
+instead of 1.98 V, in every figure of the first landing. The decks no longer
+set vdd. Block benches keep a lone ``.param vdd=1.8`` line for hand runs at
+tt, and ``make block`` replaces it with the corner's supply.
+
+Stack nodes read as floating in power-down
+------------------------------------------
+
+The first node check of the standby record listed 26 sar_logic nodes between
+0.3 and 1.5 V after 155 us of power-down. Every one of them sat inside a
+series stack (the node between two devices of a NAND, NOR or C2MOS stack) and
+drives no gate, so it draws no crossbar current. The check now covers every
+inner net that reaches a MOSFET gate, here or inside a child cell.
