@@ -45,13 +45,13 @@ proc block::header {pdk_root corner} {
     return [join $lines "\n"]
 }
 
-# the bench with its own model line and supply parameter taken out
+# the bench with its own model line, temperature and supply parameter taken out
 proc block::deck {bench_text header} {
     set lines [split $bench_text "\n"]
     set title [lindex $lines 0]
     set kept {}
     foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\s*\.lib\s} $line]} continue
+        if {[regexp -nocase {^\s*\.(lib|temp)\s} $line]} continue
         if {[regexp -nocase {^\s*\.param\s+vdd\s*=\s*[0-9.]+\s*$} $line]} continue
         if {[regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
             error "put vdd alone on its .param line: $line"

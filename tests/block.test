@@ -28,8 +28,8 @@ test block-5 {a kit folder without sky130A fails} -body {
     block::header [makeDirectory empty] tt
 } -returnCodes error -match glob -result {no sky130A models*}
 
-test block-6 {the bench loses its .lib and vdd lines and keeps its title first} -body {
-    set deck [block::deck "* title\n.lib \"x\" tt\n.param vdd=1.8\nv1 a 0 {vdd}\n" "HEADER"]
+test block-6 {the bench loses its .lib, .temp and vdd lines and keeps its title first} -body {
+    set deck [block::deck "* title\n.lib \"x\" tt\n.temp 27\n.param vdd=1.8\nv1 a 0 {vdd}\n" "HEADER"]
     split $deck "\n"
 } -result {{* title} HEADER {v1 a 0 {vdd}} {}}
 
