@@ -16,10 +16,12 @@ binn servon vcmt v = 0.15*tanh(300*v(servo)*(v(xdut.ampp) - v(xdut.ampn)))
 rinp servop inp 200
 rinn servon inn 200
 
-* differential V_cal about vcmt; 1 Mohm leaves a share event untouched
+* differential V_cal about a common mode of vcmt plus shift; 1 Mohm leaves a
+* share event untouched
 vdiff d 0 dc 0.1
-bcalp calpforce vcmt v = v(d)/2
-bcaln calnforce vcmt v = -v(d)/2
+vshift cm vcmt dc 0
+bcalp calpforce cm v = v(d)/2
+bcaln calnforce cm v = -v(d)/2
 rcalp calpforce xdut.calp 1meg
 rcaln calnforce xdut.caln 1meg
 
@@ -45,6 +47,8 @@ con outn 0 10f
 .control
 op
 let vcalh = v(xdut.vcalh)
+let vcmt = v(vcmt)
+set vcmt = $&vcmt
 let range_mv = 1e3*(@m.xdut.xmauxtailp.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmauxtailn.msky130_fd_pr__pfet_01v8_lvt[id])/@m.xdut.xminp.msky130_fd_pr__pfet_01v8_lvt[gm]
 set vcalh = $&vcalh
 set range_mv = $&range_mv
@@ -85,5 +89,32 @@ meas dc x_usable find x at=d_usable
 let reach_mv = -1e3*x_end
 let usable_mv = -1e3*x_usable
 print range_mv reach_mv usable_mv k_cal alpha step_zero_mv step_25_away_mv step_25_toward_mv
+set k_nominal = $&k_cal
+
+* aux common mode from vcmt down to 0 V, the state after a clear in power-down:
+* gain from 40 mV of differential V_cal at each common mode
+alter vdiff dc=20m
+dc vshift -0.6 0 10m
+set upper = $curplot
+alter vdiff dc=-20m
+dc vshift -0.6 0 10m
+let k_cm = ({$upper}.v(inp) - {$upper}.v(inn) - v(inp) + v(inn))/40m
+let aux_cm = v(cm)
+meas dc k_cm0 find k_cm when aux_cm=0
+meas dc k_cmt find k_cm at=0
+let alpha = $alpha
+let vcalh = $vcalh
+let k_cm0_ratio = k_cm0/k_cmt
+let step_cm0_mv = 1e3*abs(k_cm0)*alpha*vcalh
+print k_cm0_ratio step_cm0_mv
+
+* full differential sweep with the aux common mode at 0 V
+let shift = -$vcmt
+alter vshift dc=$&shift
+dc vdiff 0 0.6 2m
+let x = v(inp) - v(inn)
+meas dc x_end_cm0 find x at=0.6
+let reach_cm0_mv = -1e3*x_end_cm0
+print reach_cm0_mv
 .endc
 .end

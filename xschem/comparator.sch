@@ -17,8 +17,8 @@ C {devices/ipin.sym} -1200 -1040 0 0 {name=p10 lab=pd}
 C {devices/opin.sym} -1000 -1000 0 0 {name=p11 lab=outp}
 C {devices/opin.sym} -1000 -960 0 0 {name=p12 lab=outn}
 T {Bias and power-down} -1200 -850 0 0 0.6 0.6 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1200 -700 0 0 {name=Mhead L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {standard-Vt header cuts every lvt path to vdd in power-down} -1110 -710 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -1200 -700 0 0 {name=Mhead L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt header cuts every lvt path to vdd in power-down, about 13 nA less than a standard one at 70 C} -1110 -710 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1200 -540 0 0 {name=Mbias L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} -1180 -400 0 0 {name=Rbias W=0.35 L=105 model=res_high_po spiceprefix=X mult=1}
 T {about 10 uA from res_high_po into the diode} -1110 -550 0 0 0.35 0.35 {}
@@ -48,8 +48,8 @@ C {sky130_fd_pr/res_high_po.sym} -280 -940 0 0 {name=Rloadp W=0.69 L=30 model=re
 C {sky130_fd_pr/res_high_po.sym} 20 -940 0 0 {name=Rloadn W=0.69 L=30 model=res_high_po spiceprefix=X mult=1}
 T {about 15 kohm, output common mode near 0.45 V} 100 -950 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -780 0 0 {name=Meq L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -780 0 0 {name=Mshort L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {input short, about 0.4 ns with the top plates} 80 -790 0 0 0.35 0.35 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -780 0 0 {name=Mshort L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input short, 0.13 to 0.19 ns with the DAC top plates, so 310 mV falls under 1.8 mV within 1 ns} 80 -790 0 0 0.35 0.35 {}
 C {devices/capa.sym} 300 -1240 0 0 {name=Cwireap m=1 value=2f}
 C {devices/capa.sym} 400 -1240 0 0 {name=Cwirean m=1 value=2f}
 T {estimated wire loads} 260 -1170 0 0 0.35 0.35 {}
@@ -74,11 +74,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=Minvp L=0.15 W=2 nf=1 mult=1 a
 C {sky130_fd_pr/nfet_01v8.sym} 700 -160 0 0 {name=Minvn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {latchb holds the equalizer on while latch is low} 790 -310 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=Mdelaypd L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 700 140 0 0 {name=Mdelayp L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 700 280 0 0 {name=Mdelayn L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 280 0 0 {name=Mdelaynpd L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {slow NOR, so the latch fires about 0.3 ns after the equalizer opens} 790 130 0 0 0.35 0.35 {}
-T {pd holds latchd low, so the latch stays in reset whatever latch does} 790 160 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 460 0 0 {name=Mfirepa L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 460 0 0 {name=Mfirepb L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 700 620 0 0 {name=Mfirena L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -197,27 +192,27 @@ C {devices/lab_pin.sym} 1020 -1210 0 1 {name=l85 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 980 -1240 0 0 {name=l86 sig_type=std_logic lab=ampp}
 C {devices/lab_pin.sym} 1020 -1270 0 1 {name=l87 sig_type=std_logic lab=ltail}
 C {devices/lab_pin.sym} 1020 -1240 0 1 {name=l88 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 720 -1050 0 1 {name=l89 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 680 -1080 0 0 {name=l90 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 720 -1050 0 1 {name=l89 sig_type=std_logic lab=decidep}
+C {devices/lab_pin.sym} 680 -1080 0 0 {name=l90 sig_type=std_logic lab=deciden}
 C {devices/lab_pin.sym} 720 -1110 0 1 {name=l91 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 720 -1080 0 1 {name=l92 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1020 -1050 0 1 {name=l93 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 980 -1080 0 0 {name=l94 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1020 -1050 0 1 {name=l93 sig_type=std_logic lab=deciden}
+C {devices/lab_pin.sym} 980 -1080 0 0 {name=l94 sig_type=std_logic lab=decidep}
 C {devices/lab_pin.sym} 1020 -1110 0 1 {name=l95 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 1020 -1080 0 1 {name=l96 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 720 -950 0 1 {name=l97 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 680 -920 0 0 {name=l98 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 720 -950 0 1 {name=l97 sig_type=std_logic lab=decidep}
+C {devices/lab_pin.sym} 680 -920 0 0 {name=l98 sig_type=std_logic lab=deciden}
 C {devices/lab_pin.sym} 720 -890 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 -920 0 1 {name=l100 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 -950 0 1 {name=l101 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 980 -920 0 0 {name=l102 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1020 -950 0 1 {name=l101 sig_type=std_logic lab=deciden}
+C {devices/lab_pin.sym} 980 -920 0 0 {name=l102 sig_type=std_logic lab=decidep}
 C {devices/lab_pin.sym} 1020 -890 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 -920 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 720 -790 0 1 {name=l105 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 720 -790 0 1 {name=l105 sig_type=std_logic lab=decidep}
 C {devices/lab_pin.sym} 680 -760 0 0 {name=l106 sig_type=std_logic lab=lreset}
 C {devices/lab_pin.sym} 720 -730 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 -760 0 1 {name=l108 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 -790 0 1 {name=l109 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1020 -790 0 1 {name=l109 sig_type=std_logic lab=deciden}
 C {devices/lab_pin.sym} 980 -760 0 0 {name=l110 sig_type=std_logic lab=lreset}
 C {devices/lab_pin.sym} 1020 -730 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 -760 0 1 {name=l112 sig_type=std_logic lab=vss}
@@ -229,9 +224,9 @@ C {devices/lab_pin.sym} 1020 -630 0 1 {name=l117 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 980 -600 0 0 {name=l118 sig_type=std_logic lab=lreset}
 C {devices/lab_pin.sym} 1020 -570 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 -600 0 1 {name=l120 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1300 -1110 0 1 {name=l121 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1300 -1110 0 1 {name=l121 sig_type=std_logic lab=decidep}
 C {devices/lab_pin.sym} 1300 -1050 0 1 {name=l122 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1400 -1110 0 1 {name=l123 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1400 -1110 0 1 {name=l123 sig_type=std_logic lab=deciden}
 C {devices/lab_pin.sym} 1400 -1050 0 1 {name=l124 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 -270 0 1 {name=l125 sig_type=std_logic lab=latchb}
 C {devices/lab_pin.sym} 680 -300 0 0 {name=l126 sig_type=std_logic lab=latch}
@@ -245,18 +240,6 @@ C {devices/lab_pin.sym} 720 30 0 1 {name=l133 sig_type=std_logic lab=delaymid}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l134 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l135 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l136 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 720 170 0 1 {name=l137 sig_type=std_logic lab=latchd}
-C {devices/lab_pin.sym} 680 140 0 0 {name=l138 sig_type=std_logic lab=latchb}
-C {devices/lab_pin.sym} 720 110 0 1 {name=l139 sig_type=std_logic lab=delaymid}
-C {devices/lab_pin.sym} 720 140 0 1 {name=l140 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 720 250 0 1 {name=l141 sig_type=std_logic lab=latchd}
-C {devices/lab_pin.sym} 680 280 0 0 {name=l142 sig_type=std_logic lab=latchb}
-C {devices/lab_pin.sym} 720 310 0 1 {name=l143 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 720 280 0 1 {name=l144 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 250 0 1 {name=l145 sig_type=std_logic lab=latchd}
-C {devices/lab_pin.sym} 980 280 0 0 {name=l146 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 1020 310 0 1 {name=l147 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 280 0 1 {name=l148 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 490 0 1 {name=l149 sig_type=std_logic lab=lreset}
 C {devices/lab_pin.sym} 680 460 0 0 {name=l150 sig_type=std_logic lab=latch}
 C {devices/lab_pin.sym} 720 430 0 1 {name=l151 sig_type=std_logic lab=vdd}
@@ -333,3 +316,111 @@ C {devices/lab_pin.sym} 1920 -190 0 1 {name=l221 sig_type=std_logic lab=calp}
 C {devices/lab_pin.sym} 1920 -130 0 1 {name=l222 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 -190 0 1 {name=l223 sig_type=std_logic lab=caln}
 C {devices/lab_pin.sym} 2220 -130 0 1 {name=l224 sig_type=std_logic lab=vss}
+
+T {standard-Vt header, so the replica cannot charge in power-down} 790 10 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 140 0 0 {name=Mrepp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 110 0 1 {name=l225 sig_type=std_logic lab=delaymid}
+C {devices/lab_pin.sym} 680 140 0 0 {name=l226 sig_type=std_logic lab=latchb}
+C {devices/lab_pin.sym} 720 170 0 1 {name=l227 sig_type=std_logic lab=reptop}
+C {devices/lab_pin.sym} 720 140 0 1 {name=l228 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 1180 140 0 0 {name=Rrep W=0.69 L=30 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1180 110 0 1 {name=l229 sig_type=std_logic lab=reptop}
+C {devices/lab_pin.sym} 1180 170 0 1 {name=l230 sig_type=std_logic lab=replica}
+C {devices/lab_pin.sym} 1160 140 0 0 {name=l231 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 140 0 0 {name=Crep model=cap_mim_m3_1 W=3.7 L=3.7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 110 0 1 {name=l232 sig_type=std_logic lab=replica}
+C {devices/lab_pin.sym} 1320 170 0 1 {name=l233 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 700 280 0 0 {name=Mrepn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 250 0 1 {name=l234 sig_type=std_logic lab=replica}
+C {devices/lab_pin.sym} 680 280 0 0 {name=l235 sig_type=std_logic lab=latchb}
+C {devices/lab_pin.sym} 720 310 0 1 {name=l236 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 280 0 1 {name=l237 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 280 0 0 {name=Mrepnpd L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 250 0 1 {name=l238 sig_type=std_logic lab=replica}
+C {devices/lab_pin.sym} 980 280 0 0 {name=l239 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1020 310 0 1 {name=l240 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 280 0 1 {name=l241 sig_type=std_logic lab=vss}
+T {replica of the preamplifier load: the same res_high_po as Rloadp into C_rep} 1400 130 0 0 0.35 0.35 {}
+T {C_rep: fire delay at least 2.3 latched preamplifier time constants at every corner} 1400 160 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 280 0 0 {name=Mdetp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 250 0 1 {name=l242 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1580 280 0 0 {name=l243 sig_type=std_logic lab=replica}
+C {devices/lab_pin.sym} 1620 310 0 1 {name=l244 sig_type=std_logic lab=settled_n}
+C {devices/lab_pin.sym} 1620 280 0 1 {name=l245 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 420 0 0 {name=Mdetn L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 390 0 1 {name=l246 sig_type=std_logic lab=settled_n}
+C {devices/lab_pin.sym} 1580 420 0 0 {name=l247 sig_type=std_logic lab=replica}
+C {devices/lab_pin.sym} 1620 450 0 1 {name=l248 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 420 0 1 {name=l249 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 280 0 0 {name=Msetp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 250 0 1 {name=l250 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 280 0 0 {name=l251 sig_type=std_logic lab=settled_n}
+C {devices/lab_pin.sym} 1820 310 0 1 {name=l252 sig_type=std_logic lab=latchd}
+C {devices/lab_pin.sym} 1820 280 0 1 {name=l253 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 420 0 0 {name=Msetn L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 390 0 1 {name=l254 sig_type=std_logic lab=latchd}
+C {devices/lab_pin.sym} 1780 420 0 0 {name=l255 sig_type=std_logic lab=settled_n}
+C {devices/lab_pin.sym} 1820 450 0 1 {name=l256 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 420 0 1 {name=l257 sig_type=std_logic lab=vss}
+T {threshold near vdd/2, so the delay is about 0.7 R C at every supply} 1600 200 0 0 0.35 0.35 {}
+T {Output buffers} 1200 -760 0 0 0.6 0.6 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=Mbuf1p L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -630 0 1 {name=l258 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 -600 0 0 {name=l259 sig_type=std_logic lab=decidep}
+C {devices/lab_pin.sym} 1220 -570 0 1 {name=l260 sig_type=std_logic lab=bufferp}
+C {devices/lab_pin.sym} 1220 -600 0 1 {name=l261 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -460 0 0 {name=Mbuf1pn L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -490 0 1 {name=l262 sig_type=std_logic lab=bufferp}
+C {devices/lab_pin.sym} 1180 -460 0 0 {name=l263 sig_type=std_logic lab=decidep}
+C {devices/lab_pin.sym} 1220 -430 0 1 {name=l264 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 -460 0 1 {name=l265 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1320 -600 0 0 {name=Mbuf2p L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 1340 -630 0 1 {name=l266 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1300 -600 0 0 {name=l267 sig_type=std_logic lab=bufferp}
+C {devices/lab_pin.sym} 1340 -570 0 1 {name=l268 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1340 -600 0 1 {name=l269 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 -460 0 0 {name=Mbuf2pn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 -490 0 1 {name=l270 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1300 -460 0 0 {name=l271 sig_type=std_logic lab=bufferp}
+C {devices/lab_pin.sym} 1340 -430 0 1 {name=l272 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1340 -460 0 1 {name=l273 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -600 0 0 {name=Mbuf1n L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -630 0 1 {name=l274 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 -600 0 0 {name=l275 sig_type=std_logic lab=deciden}
+C {devices/lab_pin.sym} 1520 -570 0 1 {name=l276 sig_type=std_logic lab=buffern}
+C {devices/lab_pin.sym} 1520 -600 0 1 {name=l277 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -460 0 0 {name=Mbuf1nn L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -490 0 1 {name=l278 sig_type=std_logic lab=buffern}
+C {devices/lab_pin.sym} 1480 -460 0 0 {name=l279 sig_type=std_logic lab=deciden}
+C {devices/lab_pin.sym} 1520 -430 0 1 {name=l280 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 -460 0 1 {name=l281 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1620 -600 0 0 {name=Mbuf2n L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 1640 -630 0 1 {name=l282 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1600 -600 0 0 {name=l283 sig_type=std_logic lab=buffern}
+C {devices/lab_pin.sym} 1640 -570 0 1 {name=l284 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1640 -600 0 1 {name=l285 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 -460 0 0 {name=Mbuf2nn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1640 -490 0 1 {name=l286 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1600 -460 0 0 {name=l287 sig_type=std_logic lab=buffern}
+C {devices/lab_pin.sym} 1640 -430 0 1 {name=l288 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1640 -460 0 1 {name=l289 sig_type=std_logic lab=vss}
+T {two equal inverters a side keep the StrongARM load symmetric and its polarity} 1200 -700 0 0 0.35 0.35 {}
+C {devices/capa.sym} 1800 -600 0 0 {name=Cwirebp m=1 value=0.5f}
+C {devices/lab_pin.sym} 1800 -630 0 1 {name=l290 sig_type=std_logic lab=bufferp}
+C {devices/lab_pin.sym} 1800 -570 0 1 {name=l291 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1900 -600 0 0 {name=Cwirebn m=1 value=0.5f}
+C {devices/lab_pin.sym} 1900 -630 0 1 {name=l292 sig_type=std_logic lab=buffern}
+C {devices/lab_pin.sym} 1900 -570 0 1 {name=l293 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1800 -460 0 0 {name=Cwireoutp m=1 value=1f}
+C {devices/lab_pin.sym} 1800 -490 0 1 {name=l294 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1800 -430 0 1 {name=l295 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1900 -460 0 0 {name=Cwireoutn m=1 value=1f}
+C {devices/lab_pin.sym} 1900 -490 0 1 {name=l296 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1900 -430 0 1 {name=l297 sig_type=std_logic lab=vss}
+T {inside the cell only, the route to sar_logic is in its own schematic} 1780 -400 0 0 0.35 0.35 {}
+C {devices/capa.sym} 1400 280 0 0 {name=Cwirerep m=1 value=1f}
+C {devices/lab_pin.sym} 1400 250 0 1 {name=l298 sig_type=std_logic lab=replica}
+C {devices/lab_pin.sym} 1400 310 0 1 {name=l299 sig_type=std_logic lab=vss}
+T {first stage 0.6 / 0.6, a light and equal load on each StrongARM node} 1200 -670 0 0 0.35 0.35 {}
+T {second stage P 2 / N 1 drives sar_logic inputs and the store switches, about 15 fF} 1200 -640 0 0 0.35 0.35 {}
+T {hvt pull-ups: they hold off with vdd across them in power-down, where a standard pfet leaks about 3 nA/um at 70 C} 1200 -610 0 0 0.35 0.35 {}
