@@ -9,6 +9,8 @@
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
+* the DAC and the SAR logic on their own supply, so idd is the comparator's alone
+vvddother vddother 0 {vdd}
 
 * references as in the convert deck
 vvrefp refp_source 0 1.1
@@ -61,7 +63,7 @@ rclr clrs clr 50
 vpd pds 0 0
 rpd pds pd 50
 
-xdac vdd vss vinp vinn vrefp vrefn vcmt inp inn tsw trk b5 b4 b3 b2 b1 b0 cdac
+xdac vddother vss vinp vinn vrefp vrefn vcmt inp inn tsw trk b5 b4 b3 b2 b1 b0 cdac
 xdut vdd vss inp inn vcmt latch cal share clr pd outp outn comparator
 
 * differences to measure on, probes only
@@ -72,7 +74,7 @@ eamp amp 0 xdut.ampp xdut.ampn 1
 vclk clk 0 0
 vrstn rst_n 0 {vdd}
 vpdl pdl 0 0
-xload vdd vss clk pdl rst_n outp outn tswl trkl b5l b4l b3l b2l b1l b0l latchl call sharel clrl
+xload vddother vss clk pdl rst_n outp outn tswl trkl b5l b4l b3l b2l b1l b0l latchl call sharel clrl
 + d5l d4l d3l d2l d1l d0l donel caldonel eocl clkgl sar_logic
 
 .save v(top) v(amp) v(latch) v(cal) v(outp) v(outn) v(vcmt) i(vvdd)

@@ -63,67 +63,46 @@ vpdl pdl 0 0
 xload vdd vss clk pdl rst_n outp outn tswl trkl b5l b4l b3l b2l b1l b0l latchl call sharel clrl
 + d5l d4l d3l d2l d1l d0l donel caldonel eocl clkgl sar_logic
 
-.save v(outp) v(outn) v(latch)
+.save v(vin) v(outp) v(outn)
 .option trtol=1
 .tran 20p {tend} 0 100p
 
-* The trip point lies between the last decision of the first kind and the
-* first of the other, so the count of first-kind decisions places it even where
-* a few decisions near it disagree.
+* ADC input at each sampling edge and both outputs at the end of each latch
+* pulse, for scripts/nominal_trip.tcl
 .control
 run
-let half = vecmax(v(latch))/2
+set src = $curplot
 let period = 6n
-let first = -4m
-let step = 0.5m
 let count = 17
+let sample = 12n + 1.5n + 0.05n
 let read = 12n + 1.5n + 4n - 0.1n
+let times = vector(count)*0
+let vins = vector(count)*0
+let outps = vector(count)*0
+let outns = vector(count)*0
 
 let k = 0
-let winners_p = 0
-let unresolved = 0
 repeat $&count
-  let at = read + k*period
-  meas tran op find v(outp) at=$&at
-  meas tran on find v(outn) at=$&at
-  let difference = op - on
-  if difference > half
-    let winners_p = winners_p + 1
-  else
-    if difference > -half
-      let unresolved = unresolved + 1
-    end
-  end
+  let at_sample = sample + k*period
+  let at_read = read + k*period
+  meas tran vin_k find v(vin) at=$&at_sample
+  meas tran outp_k find v(outp) at=$&at_read
+  meas tran outn_k find v(outn) at=$&at_read
+  let times[k] = at_read
+  let vins[k] = vin_k
+  let outps[k] = outp_k
+  let outns[k] = outn_k
   let k = k + 1
 end
 
-let at_first = read
-let at_last = read + (count - 1)*period
-meas tran first_p find v(outp) at=$&at_first
-meas tran first_n find v(outn) at=$&at_first
-meas tran last_p find v(outp) at=$&at_last
-meas tran last_n find v(outn) at=$&at_last
-let first_wins_p = first_p - first_n
-let last_wins_p = last_p - last_n
-
-if unresolved > 0
-  echo "trip: $&unresolved decisions unresolved"
-else
-  if first_wins_p * last_wins_p > 0
-    echo "trip: every decision went one way, the trip point lies outside the ramp"
-  else
-    let first_kind = count - winners_p
-    if first_wins_p > 0
-      let first_kind = winners_p
-    end
-    let trip = first + (first_kind - 0.5)*step
-    let trip_mv = abs(trip)*1e3
-    let trip_signed_mv = trip*1e3
-    echo "winners of outp: $&winners_p of $&count, first decision to outp: $&first_wins_p"
-    print trip_signed_mv
-    print trip_mv
-  end
-end
+setplot new
+let time = {$src}.times
+let vin = {$src}.vins
+let outp = {$src}.outps
+let outn = {$src}.outns
+set wr_singlescale
+set wr_vecnames
+wrdata nominal_trip.txt vin outp outn
 .endc
 
 .end
