@@ -39,6 +39,8 @@ bdiff caldiff 0 v = v(xdut.calp) - v(xdut.caln)
 .meas tran diff_end find v(caldiff) at=101u
 .meas tran cm_start find v(xdut.calp) at=1u
 .meas tran cm_end find v(xdut.calp) at=101u
+.meas tran outp_pd find v(outp) at=100u
+.meas tran outn_pd find v(outn) at=100u
 .meas tran idd_pd_na param='-idd*1e9'
 .meas tran droop_diff_mv param='(diff_end - diff_start)*1e3'
 .meas tran droop_calp_mv param='(cm_end - cm_start)*1e3'

@@ -146,6 +146,8 @@ meas tran t_open6 when v(xdut.latchb)=$&half fall=6
 meas tran residue_at_open find v(top) at=$&t_open6
 
 meas tran idd avg i(vvdd) from=30n to=39n
+meas tran outp_reset find v(outp) at=39n
+meas tran outn_reset find v(outn) at=39n
 meas tran vcmt_v find v(vcmt) at=39n
 meas tran vcalh_v find v(xdut.vcalh) at=39n
 
@@ -179,7 +181,8 @@ print decision_after_reset_ns reset_left_mv reset_left_x_mv reset_split_mv
 print fire_delay_ns settled_fraction preamp_tau_ns settle90_ns fire_after_90_ns fire_taus
 print preamp_tau_latched_ns fire_taus_latched preamp_gain
 print short_tau_ns short_310_ns short_settle_ns residue_start_mv residue_at_open_mv
-print idd_ua vcmt_v vcalh_v
+let outputs_reset_mv = 1e3*max(abs(outp_reset), abs(outn_reset))
+print idd_ua vcmt_v vcalh_v outputs_reset_mv
 .endc
 
 .end
