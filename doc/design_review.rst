@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any design work by reading it against the
 specification and working each case by hand. Every finding below is fixed in
 the plan the slice is built to. A second reading of the plan added cases
-11 to 14. The last column names the bench or test that shows each case, or
+11 to 14. The first landing was then read as netlists and waveforms, which
+added cases 15 to 21, and one more reading of the revised plan added 22 to
+25. The last column names the bench or test that shows each case, or
 says plainly that none does yet; open cases are also rows of
 ``signoff/pending``.
 
@@ -146,3 +148,99 @@ says plainly that none does yet; open cases are also rows of
        low while the flag is set.
      - ``make check-rtl`` releases pd just before and just after the rising
        edge and expects 32.
+   * - 15
+     - The StrongARM's two outputs carried different loads (the NOR's outer
+       input, six result-latch gates and a catch on one side, the NOR's
+       stacked input and one inverter on the other). 3 fF more on one output
+       moved the comparator's nominal trip point from 0.5 mV to 33 mV at tt.
+     - blocks function at ff_hot, spends the loop's range
+     - Two identical buffers inside the comparator are the only load of the
+       StrongARM. sar_logic and the loop's store switches hang on the
+       buffered outputs.
+     - ``trip`` deck at every corner, row trip (at most 2 mV).
+   * - 16
+     - The latch fired one gate after the equalizer opened, about 0.2 ns at
+       ff_hot, when the preamplifier had reached half its final output, so
+       latch offset and load imbalance passed almost unattenuated.
+     - blocks function at ff_hot, raises offset everywhere
+     - The fire delay is a replica of the preamplifier's load (res_high_po
+       into a capacitor) and lasts at least 2.3 of its time constants at
+       every corner. The StrongARM reset completes before each evaluation.
+     - ``benches/comparator_speed.sp`` at every corner (settled fraction at
+       fire and decision time), ``trip`` and convert.
+   * - 17
+     - At the slow corners the conversion ended 2.8 to 3.0 ns before the next
+       rising clk edge, 4.6 ns a bit against 2.8 ns at tt, and sar_logic had
+       no wire load on any net.
+     - blocks rate at ss_cold and ss_hot
+     - An estimated wire load on every sar_logic net, a settle delay that
+       replicates a DAC reference switch and its capacitor, and at least 6 ns
+       of margin on the schematic at the slow corners.
+     - convert at every corner, rows rate and function.
+   * - 18
+     - The offset deck's DAC stand-in gave an attenuation near 0.96 against
+       the cdac's 0.747 and used ngspice switches where the cdac has
+       transistors, so its offsets read about 1.25 times low.
+     - false margin on wake_offset and cold_offset
+     - A stand-in of kit devices with the cdac's capacitance and top-plate
+       parasitics, offsets referred to the ADC input, pulses with the widths
+       that sar_logic makes at the corner.
+     - offset at every corner, 20 samples.
+   * - 19
+     - The offset deck made its own latch, cal and share pulses, so a share
+       lost inside sar_logic would pass every offset row.
+     - ready high with the uncalibrated offset
+     - A deck of the whole core that starts C_cal 10 mV off either way and
+       checks that every conversion steps it toward balance.
+     - ``loop`` deck at every corner, rows loop_steps and loop_step.
+   * - 20
+     - Codes 0 and 63 took no calibration step and raised no caldone, so an
+       echo channel held in overload never raised ready and its C_cal
+       drooped unopposed.
+     - ready never rises, or stays high with untrusted codes
+     - Every conversion calibrates and raises caldone. The short is sized for
+       the largest residue the DAC can leave.
+     - ``overload`` deck at every corner, rows overload and residue_split;
+       wakeup (128 and 32 counted).
+   * - 21
+     - A fresh-clone CI run took 100 minutes and 243 CPU-minutes on 8 cores,
+       with the two long records started last, so a 2-core machine would
+       miss 120 minutes.
+     - blocks every later landing
+     - The locked rows list wakeup and standby first. The standby record
+       holds the clock low through most of power-down. Each bench's CPU is in
+       the README.
+     - The CI run recorded in the README.
+   * - 22
+     - A reset during power-down cleared C_cal with vcmt cut, which leaves
+       both plates near 0 V, and the share restores the common mode only
+       about 0.6 % a conversion.
+     - blocks cold_offset on the usual power-up order
+     - sar_logic holds a reset seen while pd is high and applies it to C_cal
+       at the first conversion after pd falls, once vcmt has settled.
+     - offset cold start from both plates at 0 V with rst_n pulsed in
+       power-down; sar_logic block bench; the V_cal sweep down to an aux
+       common mode of 0 V.
+   * - 23
+     - The memory left by an unsettled short scales with the residue, so a
+       33 LSB residue at twice full scale would leave about 5 mV.
+     - overload fails late
+     - The short brings a 310 mV top-plate residue under about 1.8 mV before
+       the equalizer opens.
+     - ``overload`` at every corner.
+   * - 24
+     - If caldone were high at the gated edge where rst_n rises, the count
+       could take any value.
+     - ready with an uncalibrated offset
+     - sar_logic withholds caldone for every slot that overlaps reset or
+       power-down.
+     - sar_logic block bench. The sequencer's own bench with rst_n released
+       in every phase is not built yet.
+   * - 25
+     - Adding 32 at each power-down made ready after a wake depend on what
+       was owed before (60 cycles after a power-down 100 cycles into the
+       reset count).
+     - ready later than the specified count
+     - A power-down makes the owed count the larger of itself and 32.
+     - ``make check-rtl``: a power-down 100 and 40 cycles into the reset
+       count (32 and 88 expected), two and three short wakes in a row (32).

@@ -286,3 +286,44 @@ The first node check of the standby record listed 26 sar_logic nodes between
 series stack (the node between two devices of a NAND, NOR or C2MOS stack) and
 drives no gate, so it draws no crossbar current. The check now covers every
 inner net that reaches a MOSFET gate, here or inside a child cell.
+
+Replica fire delay sized by guess
+---------------------------------
+
+The first replica capacitor (6 x 6 um) gave a fire delay of 1.56 ns at tt, so
+a 1.1 ns latch pulse of the block bench ended before the StrongARM fired. It
+was sized again from the measured delay to 3.7 x 3.7 um, and the bench's latch
+pulses are now at least 2.4 ns long.
+
+Settled fraction read at the wrong instant
+------------------------------------------
+
+At ff_hot the preamplifier read only 93 % settled at fire when fire was
+taken at lreset's half-way point. The StrongARM tail already conducts and
+kicks the preamplifier well before that point, so fire is now taken at lreset
+10 % down, where the figure is 1.008.
+
+Buffer pull-ups leaked in power-down
+------------------------------------
+
+Standard-Vt PMOS in the new output buffers raised the comparator's
+power-down current from 24.9 to 37.7 nA at 70 C. The second buffer stage and
+the fire-delay inverter now use hvt PMOS, and an hvt power-down header took
+off 14 nA more, leaving 10.9 nA.
+
+Short time constant read in the noise
+-------------------------------------
+
+The first two-point estimate of the input short's time constant was taken so
+late that the residue was in the numerical noise, and read 0.14 to 0.24 ns. It
+is now taken from the fall from 100 to 10 mV, which gives 0.036 to 0.114 ns
+over the corners.
+
+Replica delay over-tracks at the slow corners
+---------------------------------------------
+
+The MIM replica delay is 1.97 times longer at ss_cold than at ff_hot, against
+1.6 to 1.8 for the preamplifier, because the MIM follows its own corner and
+the detector's gate delays grow at 1.62 V. The slow corners therefore wait
+0.7 to 0.8 ns past the 90 % point. Wider detector devices made the tracking
+worse and were not kept.
