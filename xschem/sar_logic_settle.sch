@@ -12,7 +12,7 @@ C {devices/opin.sym} -300 -80 0 0 {name=p5 lab=settle}
 C {devices/iopin.sym} -300 -50 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -300 -20 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=MPR
-W=0.42
+W=0.84
 L=0.18
 nf=1
 mult=1
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 20 -180 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l3 lab=go_n}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l4 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 220 -150 0 0 {name=MPV
-W=0.42
+W=0.84
 L=0.18
 nf=1
 mult=1
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 240 -180 0 1 {name=l6 lab=vdd}
 C {devices/lab_pin.sym} 240 -120 0 1 {name=l7 lab=go_n}
 C {devices/lab_pin.sym} 240 -150 0 1 {name=l8 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 440 -150 0 0 {name=MPL
-W=0.42
+W=0.84
 L=0.18
 nf=1
 mult=1
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 1300 -80 0 1 {name=l43 lab=extra}
 C {devices/lab_pin.sym} 1300 -20 0 1 {name=l44 lab=vss}
 T {MSB wait only} 1260 10 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -150 0 0 {name=MPO
-W=1.26
+W=0.84
 L=0.18
 nf=1
 mult=1
@@ -219,8 +219,44 @@ C {devices/lab_pin.sym} 1480 -150 0 0 {name=l45 lab=ramp}
 C {devices/lab_pin.sym} 1520 -180 0 1 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 1520 -120 0 1 {name=l47 lab=settle}
 C {devices/lab_pin.sym} 1520 -150 0 1 {name=l48 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1720 -150 0 0 {name=MPW
+W=0.84
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 -150 0 0 {name=l49 lab=valid_n}
+C {devices/lab_pin.sym} 1740 -180 0 1 {name=l50 lab=vdd}
+C {devices/lab_pin.sym} 1740 -120 0 1 {name=l51 lab=settle}
+C {devices/lab_pin.sym} 1740 -150 0 1 {name=l52 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1940 -150 0 0 {name=MPX
+W=0.84
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 -150 0 0 {name=l53 lab=run}
+C {devices/lab_pin.sym} 1960 -180 0 1 {name=l54 lab=vdd}
+C {devices/lab_pin.sym} 1960 -120 0 1 {name=l55 lab=settle}
+C {devices/lab_pin.sym} 1960 -150 0 1 {name=l56 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 50 0 0 {name=MNO
-W=0.64
+W=1.26
 L=0.15
 nf=1
 mult=1
@@ -233,12 +269,48 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1480 50 0 0 {name=l49 lab=ramp}
-C {devices/lab_pin.sym} 1520 20 0 1 {name=l50 lab=settle}
-C {devices/lab_pin.sym} 1520 80 0 1 {name=l51 lab=vss}
-C {devices/lab_pin.sym} 1520 50 0 1 {name=l52 lab=vss}
+C {devices/lab_pin.sym} 1480 50 0 0 {name=l57 lab=ramp}
+C {devices/lab_pin.sym} 1520 20 0 1 {name=l58 lab=settle}
+C {devices/lab_pin.sym} 1520 80 0 1 {name=l59 lab=m1}
+C {devices/lab_pin.sym} 1520 50 0 1 {name=l60 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 50 0 0 {name=MNW
+W=1.26
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 50 0 0 {name=l61 lab=valid_n}
+C {devices/lab_pin.sym} 1740 20 0 1 {name=l62 lab=m1}
+C {devices/lab_pin.sym} 1740 80 0 1 {name=l63 lab=m2}
+C {devices/lab_pin.sym} 1740 50 0 1 {name=l64 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1940 50 0 0 {name=MNX
+W=1.26
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 50 0 0 {name=l65 lab=run}
+C {devices/lab_pin.sym} 1960 20 0 1 {name=l66 lab=m2}
+C {devices/lab_pin.sym} 1960 80 0 1 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 1960 50 0 1 {name=l68 lab=vss}
 T {Settle delay} -300 150 0 0 0.3 0.3 {}
 T {ramp is charged through a copy of one reference switch of the cdac into a few unit capacitors, so the wait follows the DAC over corners.} -300 180 0 0 0.3 0.3 {}
-T {A decision or the end of the conversion discharges ramp at once through MNS.} -300 210 0 0 0.3 0.3 {}
+T {A decision or the end of the conversion raises settle through MPW or MPX within one gate, and discharges ramp through MNS.} -300 210 0 0 0.3 0.3 {}
 T {Before the MSB decision first is high and CF adds to the load, because the DAC then settles from the sampled state after break-before-make.} -300 240 0 0 0.3 0.3 {}
 T {In power-down run is low, so go_n is high, ramp and extra sit at vss and settle at vdd.} -300 270 0 0 0.3 0.3 {}
