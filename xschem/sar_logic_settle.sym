@@ -2,7 +2,7 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname cw=@cw cf=@cf"
-template="name=x1 cw=2 cf=2.5"
+template="name=x1 cw=1.2 cf=2.8"
 }
 V {}
 S {}
