@@ -119,6 +119,7 @@ C {devices/lab_pin.sym} 420 50 0 0 {name=l21 lab=last_n}
 C {devices/lab_pin.sym} 460 20 0 1 {name=l22 lab=n2}
 C {devices/lab_pin.sym} 460 80 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 460 50 0 1 {name=l24 lab=vss}
+T {0.84: go_n falls within 0.15 ns of valid_n at ss} -60 -230 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -250 0 0 {name=MPH
 W=2
 L=0.18
@@ -178,7 +179,7 @@ C {devices/lab_pin.sym} 720 50 0 1 {name=l36 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -50 0 0 {name=CR model=cap_mim_m3_1 W=cw L=cw MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -80 0 1 {name=l37 lab=ramp}
 C {devices/lab_pin.sym} 900 -20 0 1 {name=l38 lab=vss}
-T {cw x cw um, a few DAC units} 860 10 0 0 0.2 0.2 {layer=8}
+T {cw x cw um, one DAC unit at cw = 1.2} 860 10 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 50 0 0 {name=MNF
 W=0.84
 L=0.15
@@ -197,10 +198,12 @@ C {devices/lab_pin.sym} 1080 50 0 0 {name=l39 lab=first}
 C {devices/lab_pin.sym} 1120 20 0 1 {name=l40 lab=ramp}
 C {devices/lab_pin.sym} 1120 80 0 1 {name=l41 lab=extra}
 C {devices/lab_pin.sym} 1120 50 0 1 {name=l42 lab=vss}
+T {0.84: empties ramp within 0.2 ns at ss} 640 110 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -50 0 0 {name=CF model=cap_mim_m3_1 W=cf L=cf MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -80 0 1 {name=l43 lab=extra}
 C {devices/lab_pin.sym} 1300 -20 0 1 {name=l44 lab=vss}
 T {MSB wait only} 1260 10 0 0 0.2 0.2 {layer=8}
+T {NMOS 1.26: three in series still raise latch within 0.25 ns at ss} 1440 110 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -150 0 0 {name=MPO
 W=0.84
 L=0.18
@@ -310,7 +313,7 @@ C {devices/lab_pin.sym} 1960 20 0 1 {name=l66 lab=m2}
 C {devices/lab_pin.sym} 1960 80 0 1 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 1960 50 0 1 {name=l68 lab=vss}
 T {Settle delay} -300 150 0 0 0.3 0.3 {}
-T {ramp is charged through a copy of one reference switch of the cdac into a few unit capacitors, so the wait follows the DAC over corners.} -300 180 0 0 0.3 0.3 {}
+T {ramp is charged through a copy of one reference switch of the cdac into about one unit capacitor, so the wait follows the DAC over corners.} -300 180 0 0 0.3 0.3 {}
 T {A decision or the end of the conversion raises settle through MPW or MPX within one gate, and discharges ramp through MNS.} -300 210 0 0 0.3 0.3 {}
 T {Before the MSB decision first is high and CF adds to the load, because the DAC then settles from the sampled state after break-before-make.} -300 240 0 0 0.3 0.3 {}
 T {In power-down run is low, so go_n is high, ramp and extra sit at vss and settle at vdd.} -300 270 0 0 0.3 0.3 {}
