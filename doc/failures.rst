@@ -327,3 +327,51 @@ The MIM replica delay is 1.97 times longer at ss_cold than at ff_hot, against
 the detector's gate delays grow at 1.62 V. The slow corners therefore wait
 0.7 to 0.8 ns past the 90 % point. Wider detector devices made the tracking
 worse and were not kept.
+
+Unequal wire loads on the comparator outputs
+--------------------------------------------
+
+The first wire-load estimates of sar_logic put 2 fF more on outp than on
+outn, and with the unbuffered StrongARM of the first cut the codes came out
+2 LSB high at ss_hot. outp and outn are now loaded as a matched pair, and the
+comparator buffers its outputs.
+
+Slow latch fall after a decision
+--------------------------------
+
+The first replica settle chain took four gates, 0.6 ns at ss_hot, to drop
+latch after a decision, against 0.15 ns in the first cut. settle is now a
+NAND3 of the ramp, valid_n and conv, so latch falls within two gates.
+
+Replica switch leaked in power-down
+-----------------------------------
+
+The lvt copy of the DAC's reference switch in the settle replica raised
+sar_logic's power-down current to 30 nA at 70 C. A standard-Vt header in
+series brings it to 4.5 nA.
+
+A clear inside one conversion left C_cal low
+--------------------------------------------
+
+vcmt reaches C_cal through a divider of about 33 kohm, so C_cal settles with
+a time constant of 100 to 125 ns after a wake, and a clear of 18 ns left it
+at 0.15 V. A reset seen in power-down is now held, and clr stays high from
+the fall of pd until a replica of vcmt's charging (res_high_po into a MIM)
+says vcmt is back, 371 to 630 ns over the corners.
+
+sar_logic bench ran at 1.8 V at every corner
+--------------------------------------------
+
+benches/sar_logic_tb.sp wrote 1.8 V into its sources, so ``make block`` ran
+it at 1.8 V at every corner. It now takes ``.param vdd``. Its power-down
+mid-rail check also read a vector that ``op`` had discarded, so it never
+ran. Once it ran it showed a metastable operating point of the held-reset
+latch (39.6 uA), which a ``.nodeset`` now sets.
+
+Dummy loads tried on outn
+-------------------------
+
+Three dummy gates on outn turned the ff_hot codes of the first-cut
+comparator from 3 LSB high to 2 LSB low. Trimming loads per corner against an
+unbuffered comparator is no fix, so they were taken out, and the buffered
+comparator replaces it.
