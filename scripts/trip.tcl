@@ -29,7 +29,7 @@ proc trip::decisions {table ramp} {
     return $found
 }
 
-# trip point of one ramp in volts, at the input side of the DAC
+# trip point of one ramp in volts, at the ADC input
 #
 # The count of outn decisions places it: the crossing of a clean ramp, or the
 # median crossing where a few decisions near it disagree.
