@@ -7,16 +7,16 @@
 * benches/comparator_cal.sp, and the top-plate attenuation of the slice, from
 * the residue steps of benches/offset.sp; their ratio is the input-referred gain.
 *                k_cal    attenuation
-* tt             0.0851   ATT_TT
-* ss_cold        0.0941   ATT_SSC
-* ss_hot         0.0941   ATT_SSH
-* ff_hot         0.0827   ATT_FF
+* tt             0.0851   0.724
+* ss_cold        0.0941   0.795
+* ss_hot         0.0941   0.776
+* ff_hot         0.0827   0.631
 * The control section sets hot from the simulated temperature, which tells
 * ss_cold from ss_hot, since both run at 1.62 V.
 .param hot=0
 .param ss={vdd < 1.7} ff={vdd > 1.9}
 .param kcal={ss ? 0.0941 : ff ? 0.0827 : 0.0851}
-.param attenuation={ss ? (hot ? ATT_SSH : ATT_SSC) : ff ? ATT_FF : ATT_TT}
+.param attenuation={ss ? (hot ? 0.776 : 0.795) : ff ? 0.631 : 0.724}
 .param gain={kcal/attenuation}
 
 * C_cal imbalance worth +10 mV and -10 mV at the ADC input. A positive

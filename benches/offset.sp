@@ -3,7 +3,7 @@
 .include build/xschem/comparator.spice
 
 .param lsb=12.5m
-.param span=5m steps=32 spanu=48m stepsu=24
+.param span=5m steps=32 spanu=40m stepsu=32
 .param tcyc=20n tgrid=5n tpd=100u
 
 * Slot pulses of sar_logic at each corner, from benches/review_slot_timing.sp
@@ -32,15 +32,17 @@
 * sequence: power-down with both C_cal plates at 0 V, wake, clear once vcmt
 * has settled, ramp, 128 cycles, ramp, power-down, 16 cycles, ramp, 16, ramp
 .param twake=100n tclr0={twake+50n} tclr1={twake+2u}
-.param r1={tclr1+100n} c1={r1+stepsu*tgrid+100n} r2={c1+128*tcyc+40n} p1={r2+steps*tgrid+100n} p2={p1+tpd}
-.param c2={p2+60n} r3={c2+16*tcyc+40n} c3={r3+steps*tgrid+100n} r4={c3+16*tcyc+40n} tend={r4+steps*tgrid+100n}
+.param r1={tclr1+100n} c1={r1+stepsu*tgrid+100n} r2={c1+128*tcyc+100n} p1={r2+steps*tgrid+100n} p2={p1+tpd}
+.param c2={p2+60n} r3={c2+16*tcyc+100n} c3={r3+steps*tgrid+100n} r4={c3+16*tcyc+100n} tend={r4+steps*tgrid+100n}
 
 * calibration cycles: sample, residue of one LSB with alternating sign, bit
-* decision, short, slot decision, share. decide is the slot latch alone.
+* decision, short, slot decision, share. decide is the slot latch alone. The
+* residue ends while the next cycle holds the top plates at vcmt, which saves
+* the time steps of a separate edge.
 .subckt calcycles tsw residue latch cal decide share params: start=0 count=1
 vtsw tsw 0 pulse(0 1 {start+0.5n} 0.1n 0.1n 2.4n {tcyc} {count})
-vplus plus 0 pulse(0 1 {start+3.5n} 0.1n 0.1n 15.4n {2*tcyc} {count/2})
-vminus minus 0 pulse(0 1 {start+tcyc+3.5n} 0.1n 0.1n 15.4n {2*tcyc} {count/2})
+vplus plus 0 pulse(0 1 {start+3.5n} 0.1n 0.1n {tcyc-2.1n} {2*tcyc} {count/2})
+vminus minus 0 pulse(0 1 {start+tcyc+3.5n} 0.1n 0.1n {tcyc-2.1n} {2*tcyc} {count/2})
 bresidue residue 0 v = v(plus) - v(minus)
 vbit bit 0 pulse(0 1 {start+tbit} 0.1n 0.1n {wbit-0.1n} {tcyc} {count})
 vcal cal 0 pulse(0 1 {start+tcal} 0.1n 0.1n {tcalend-tcal-0.1n} {tcyc} {count})
@@ -152,9 +154,8 @@ if v(temperature) > 30
   alterparam hot=1
   reset
 end
-save v(mark) v(vd) v(outp) v(outn) v(vcmt) v(xdut.calp) v(xdut.caln) v(topp) v(topn)
+save v(mark) v(vd) v(outp) v(outn)
 run
-write offset_nodes.raw v(vd) v(vcmt) v(xdut.calp) v(xdut.caln) v(topp) v(topn)
 linearize v(mark) v(vd) v(outp) v(outn)
 set src = $curplot
 set wr_singlescale

@@ -40,23 +40,23 @@
 * with -1 LSB. Ramps after consecutive cycles catch both phases of the loop's
 * dither, and their mean is the trip point.
 .param tclr=300n
-.param c0={tclr+100n} c1={c0+64*tcyc} r1={c1+100*tcyc+40n}
-.param c2={r1+steps*tgrid+100n} r2={c2+48*tcyc+40n} c3={r2+steps*tgrid+100n} r3={c3+tcyc+40n}
-.param c4={r3+steps*tgrid+100n} r4={c4+48*tcyc+40n} c5={r4+steps*tgrid+100n} r5={c5+tcyc+40n}
+.param c0={tclr+100n} c1={c0+64*tcyc} r1={c1+100*tcyc+100n}
+.param c2={r1+steps*tgrid+100n} r2={c2+48*tcyc+100n} c3={r2+steps*tgrid+100n} r3={c3+tcyc+100n}
+.param c4={r3+steps*tgrid+100n} r4={c4+48*tcyc+100n} c5={r4+steps*tgrid+100n} r5={c5+tcyc+100n}
 .param tend={r5+steps*tgrid+100n}
 
-* calibration cycles: sample, residue of size times a sign, bit decision,
-* short, slot decision, share. alternate=1 flips the sign every cycle.
-.subckt calcycles tsw residue latch cal strobe share params: start=0 count=1 size=1 alternate=0
+* calibration cycles: sample, residue of size LSB, bit decision, short, slot
+* decision, share. alternate=1 flips the sign of the residue every cycle.
+* decide is the slot latch alone.
+.subckt calcycles tsw residue latch cal decide share params: start=0 count=1 size=1 alternate=0
 vtsw tsw 0 pulse(0 1 {start+0.5n} 0.1n 0.1n 2.4n {tcyc} {count})
-vgate gate 0 pulse(0 {size} {start+3.5n} 0.1n 0.1n 15.4n {tcyc} {count})
-vsign sign 0 pulse({alternate ? -1 : 1} 1 {start} 0.1n 0.1n {tcyc-0.1n} {2*tcyc} {count})
-bresidue residue 0 v = v(gate)*v(sign)
+vplus plus 0 pulse(0 {size} {start+3.5n} 0.1n 0.1n {tcyc-2.1n} {alternate ? 2*tcyc : tcyc} {alternate ? count/2 : count})
+vminus minus 0 pulse(0 {alternate ? size : 0} {start+tcyc+3.5n} 0.1n 0.1n {tcyc-2.1n} {2*tcyc} {alternate ? count/2 : 1})
+bresidue residue 0 v = v(plus) - v(minus)
 vbit bit 0 pulse(0 1 {start+tbit} 0.1n 0.1n {wbit-0.1n} {tcyc} {count})
 vcal cal 0 pulse(0 1 {start+tcal} 0.1n 0.1n {tcalend-tcal-0.1n} {tcyc} {count})
 vdecide decide 0 pulse(0 1 {start+tslot} 0.1n 0.1n {wdec-0.1n} {tcyc} {count})
 blatch latch 0 v = v(bit) + v(decide)
-vstrobe strobe 0 pulse(0 1 {start+tslot+wdec-0.15n} 0.05n 0.05n 0.05n {tcyc} {count})
 vshare share 0 pulse(0 1 {start+tshare} 0.1n 0.1n {wshare-0.1n} {tcyc} {count})
 .ends
 
@@ -68,12 +68,12 @@ vlatch latch 0 pulse(0 1 {start+tgrid-2.6n} 0.1n 0.1n 2.7n {tgrid} {steps})
 vmark mark 0 pwl(0 0 {start} 0 {start+0.1n} 1 {start+steps*tgrid} 1 {start+steps*tgrid+0.1n} 2)
 .ends
 
-xconverge tsw1 res1 lat1 cal1 stb1 sh1 calcycles start={c0} count=64 size=1 alternate=1
-xover tsw2 res2 lat2 cal2 stb2 sh2 calcycles start={c1} count=100 size={over}
-xplus tsw3 res3 lat3 cal3 stb3 sh3 calcycles start={c2} count=48 size=1
-xplus1 tsw4 res4 lat4 cal4 stb4 sh4 calcycles start={c3} count=1 size=1
-xminus tsw5 res5 lat5 cal5 stb5 sh5 calcycles start={c4} count=48 size=-1
-xminus1 tsw6 res6 lat6 cal6 stb6 sh6 calcycles start={c5} count=1 size=-1
+xconverge tsw1 res1 lat1 cal1 dec1 sh1 calcycles start={c0} count=64 size=1 alternate=1
+xover tsw2 res2 lat2 cal2 dec2 sh2 calcycles start={c1} count=100 size={over}
+xplus tsw3 res3 lat3 cal3 dec3 sh3 calcycles start={c2} count=48 size=1
+xplus1 tsw4 res4 lat4 cal4 dec4 sh4 calcycles start={c3} count=1 size=1
+xminus tsw5 res5 lat5 cal5 dec5 sh5 calcycles start={c4} count=48 size=-1
+xminus1 tsw6 res6 lat6 cal6 dec6 sh6 calcycles start={c5} count=1 size=-1
 xrampover tsw7 vd7 lat7 mk7 tripramp start={r1} span={span} steps={steps}
 xrampplus tsw8 vd8 lat8 mk8 tripramp start={r2} span={fine} steps={steps}
 xrampplus1 tsw9 vd9 lat9 mk9 tripramp start={r3} span={fine} steps={steps}
@@ -99,10 +99,10 @@ btemperature temperature 0 v = temper
 bmark mark 0 v = v(mk7)+v(mk8)+v(mk9)+v(mk10)+v(mk11)
 
 * Bench logic, outside the slice: sar_logic shares only a decision that has
-* resolved by the end of the slot latch, so the outputs are sampled just
-* before it falls and held until the share pulse.
+* resolved by the end of the slot latch, so the hold follows the outputs while
+* the slot latch is high and keeps what it saw last until the share pulse.
 bdecided decided 0 v = 0.5 + 0.5*tanh(20*(abs(v(outp) - v(outn)) - {vdd/2}))
-bstrobe strobe 0 v = v(stb1)+v(stb2)+v(stb3)+v(stb4)+v(stb5)+v(stb6)
+bstrobe strobe 0 v = v(dec1)+v(dec2)+v(dec3)+v(dec4)+v(dec5)+v(dec6)
 sstrobe decided resolved strobe 0 strobesw
 chold resolved 0 1p
 .model strobesw sw vt=0.5 vh=0.05 ron=100 roff=1e13
@@ -121,32 +121,22 @@ rtrkb trkbs off 50
 
 * One side of the cdac while it tracks, from the kit's devices: its 64 unit
 * capacitors, bottom-plate and top-plate wire loads, the input switches of
-* every bit side by side, the open reference switches, and the top-plate
-* switch. With trk high every bottom plate follows the input, so the bits
-* share one bottom node. The units are one instance with m=64, so they share
+* every bit side by side, and the top-plate switch. With trk high every bottom plate follows the input, so the bits
+* share one bottom node, and the open reference switches are left out, since
+* their junctions load only the driven bottom plates. The units are one instance with m=64, so they share
 * one mismatch draw, which moves the gain of a side but not the offset.
-.subckt dacside vdd vss vin top vcmt vrefp vrefn tsw on off
+.subckt dacside vdd vss vin top vcmt tsw on off
 xunits top bottom sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=1 m=64
 cbottom bottom vss 25.4f
 ctop top vss 8f
 xinn bottom on vin vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=26.88 nf=14 ad=3.898 as=4.454 pd=30.94 ps=35.36
 xinp bottom off vin vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=96 nf=30 ad=13.92 as=14.85 pd=104.7 ps=111.7
-xhin bottom off vrefp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12.84 nf=9 ad=2.069 as=2.069 pd=17.17 ps=17.17
-xhip bottom on vrefp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=37.8 nf=17 ad=5.803 as=5.803 pd=45.24 ps=45.24
-xlon bottom off vrefn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=26.88 nf=14 ad=3.898 as=4.454 pd=30.94 ps=35.36
-xlop bottom on vrefn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=13.26 nf=10 ad=1.923 as=2.307 pd=16.16 ps=19.39
 xtop top tsw vcmt vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 .ends
 
-* supply and references through 10 ohm, 100 pF at the pins
+* supply
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-vrefp refp_src 0 1.1
-rrefp refp_src vrefp 10
-crefp vrefp 0 100p
-vrefn refn_src 0 0.7
-rrefn refn_src vrefn 10
-crefn vrefn 0 100p
 
 * differential input vd about 0.9 V through 200 ohm
 bsp sp 0 v = 0.9 + v(vd)/2
@@ -154,8 +144,8 @@ bsn sn 0 v = 0.9 - v(vd)/2
 rsp sp vinp 200
 rsn sn vinn 200
 
-xdacp vdd vss vinp topp vcmt vrefp vrefn tsw on off dacside
-xdacn vdd vss vinn topn vcmt vrefp vrefn tsw on off dacside
+xdacp vdd vss vinp topp vcmt tsw on off dacside
+xdacn vdd vss vinn topn vcmt tsw on off dacside
 xacross topp tsw topn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
 xdut vdd vss topp topn vcmt latch cal share clr pd outp outn comparator
 

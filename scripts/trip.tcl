@@ -74,7 +74,27 @@ proc trip::figures {path} {
     return $result
 }
 
-proc trip::main {} {
+# signed trip point of every ramp of a record, in mV, for the review decks
+proc trip::every {path} {
+    set table [waves::read $path]
+    foreach column {ramp vd outp outn} { waves::column $table $column }
+    set ramps [lsort -integer -unique [lmap index [waves::column $table ramp] {expr {round($index)}}]]
+    if {[lindex $ramps 0] != 1 || [lindex $ramps end] != [llength $ramps]} {
+        error "ramps are not numbered 1 to [llength $ramps]: $ramps"
+    }
+    return [lmap ramp $ramps {expr {[point [decisions $table $ramp]] * 1e3}}]
+}
+
+# with a record named on the command line, every ramp of it; without one,
+# the four figures of the offset bench
+proc trip::main {args} {
+    if {[llength $args] == 1} {
+        set ramp 0
+        foreach value [every [lindex $args 0]] {
+            puts [format "ramp %d: %.2f mV" [incr ramp] $value]
+        }
+        return
+    }
     if {![info exists ::env(SIGNOFF_DIR)]} { error "SIGNOFF_DIR is not set" }
     foreach {name value} [figures [file join $::env(SIGNOFF_DIR) offset_trip.txt]] {
         puts [format "%s_mv = %.2f" $name $value]
@@ -82,7 +102,7 @@ proc trip::main {} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch trip::main message]} {
+    if {[catch {trip::main {*}$argv} message]} {
         puts stderr "trip: $message"
         exit 1
     }

@@ -91,4 +91,24 @@ test trip-script-3 {the script exits non-zero without SIGNOFF_DIR} -body {
     }
 } -returnCodes error -match glob -result {trip: SIGNOFF_DIR is not set*}
 
+test trip-every-1 {every ramp of a record, signed, in order} -body {
+    lmap value [trip::every $cases/trip_clean.txt] {format %.2f $value}
+} -result {-4.00 1.00 2.00 -3.00}
+
+test trip-every-2 {a record of three ramps gives three trip points} -body {
+    llength [trip::every $cases/trip_three_ramps.txt]
+} -result 3
+
+test trip-every-3 {a garbled record fails} -body {
+    trip::every $cases/trip_garbled.txt
+} -returnCodes error -match glob -result {*'0.O' is not a number}
+
+test trip-script-4 {with a record named, the script prints every ramp} -body {
+    exec [info nameofexecutable] $script $cases/trip_clean.txt 2>@1
+} -result "ramp 1: -4.00 mV\nramp 2: 1.00 mV\nramp 3: 2.00 mV\nramp 4: -3.00 mV"
+
+test trip-script-5 {with a missing record named, the script exits non-zero} -body {
+    exec [info nameofexecutable] $script $cases/no_such_record.txt 2>@1
+} -returnCodes error -match glob -result {trip: no waveform file*}
+
 cleanupTests

@@ -1,0 +1,187 @@
+* review_wake: five 100 us power-downs of 10 conversions each, then a full wake of 32
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.include build/xschem/comparator.spice
+.param vdd=1.8
+
+.param lsb=12.5m
+.param span=5m steps=32
+.param tcyc=20n tgrid=5n
+.param tpd=100u tgap={tpd+60n+10*tcyc+100n}
+
+* Slot pulses of sar_logic at each corner, from benches/review_slot_timing.sp
+* (threshold to threshold at vdd/2): bit latch, bit latch fall to cal, cal to
+* slot latch, slot latch, slot latch fall to cal fall, to share, share.
+* tt             0.46  0.54  2.09  0.76  0.23  0.38  0.48 ns
+* ss_cold        0.56  0.84  3.28  1.12  0.34  0.58  0.75 ns
+* ss_hot         0.54  0.79  2.96  1.33  0.35  0.56  0.82 ns
+* ff_hot         0.41  0.39  1.51  0.57  0.17  0.28  0.34 ns
+* The control section sets hot from the simulated temperature, which tells
+* ss_cold from ss_hot, since both run at 1.62 V.
+.param hot=0
+.param ss={vdd < 1.7} ff={vdd > 1.9}
+.param wbit={ss ? (hot ? 0.54n : 0.56n) : ff ? 0.41n : 0.46n}
+.param gcal={ss ? (hot ? 0.79n : 0.84n) : ff ? 0.39n : 0.54n}
+.param hold={ss ? (hot ? 2.96n : 3.28n) : ff ? 1.51n : 2.09n}
+.param wdec={ss ? (hot ? 1.33n : 1.12n) : ff ? 0.57n : 0.76n}
+.param gcalf={ss ? (hot ? 0.35n : 0.34n) : ff ? 0.17n : 0.23n}
+.param gshare={ss ? (hot ? 0.56n : 0.58n) : ff ? 0.28n : 0.38n}
+.param wshare={ss ? (hot ? 0.82n : 0.75n) : ff ? 0.34n : 0.48n}
+
+* slot times within a bench cycle, pulse widths less one 0.1 ns edge
+.param tbit=4n tcal={tbit+wbit+gcal} tslot={tcal+hold} tshare={tslot+wdec+gshare}
+.param tcalend={tslot+wdec+gcalf}
+
+* sequence: clear, 128 cycles, ramp, five times a power-down and 10 cycles,
+* ramp, 32 cycles, ramp
+.param tclr=300n c0={tclr+100n} r1={c0+128*tcyc+100n} p1={r1+steps*tgrid+100n}
+.param w1={p1+tpd} w2={w1+tgap} w3={w2+tgap} w4={w3+tgap} w5={w4+tgap}
+.param r2={w5+60n+10*tcyc+100n} c6={r2+steps*tgrid+100n} r3={c6+32*tcyc+100n} tend={r3+steps*tgrid+100n}
+
+* calibration cycles: sample, residue of one LSB with alternating sign, bit
+* decision, short, slot decision, share. decide is the slot latch alone. The
+* residue ends while the next cycle holds the top plates at vcmt, which saves
+* the time steps of a separate edge.
+.subckt calcycles tsw residue latch cal decide share params: start=0 count=1
+vtsw tsw 0 pulse(0 1 {start+0.5n} 0.1n 0.1n 2.4n {tcyc} {count})
+vplus plus 0 pulse(0 1 {start+3.5n} 0.1n 0.1n {tcyc-2.1n} {2*tcyc} {count/2})
+vminus minus 0 pulse(0 1 {start+tcyc+3.5n} 0.1n 0.1n {tcyc-2.1n} {2*tcyc} {count/2})
+bresidue residue 0 v = v(plus) - v(minus)
+vbit bit 0 pulse(0 1 {start+tbit} 0.1n 0.1n {wbit-0.1n} {tcyc} {count})
+vcal cal 0 pulse(0 1 {start+tcal} 0.1n 0.1n {tcalend-tcal-0.1n} {tcyc} {count})
+vdecide decide 0 pulse(0 1 {start+tslot} 0.1n 0.1n {wdec-0.1n} {tcyc} {count})
+blatch latch 0 v = v(bit) + v(decide)
+vshare share 0 pulse(0 1 {start+tshare} 0.1n 0.1n {wshare-0.1n} {tcyc} {count})
+.ends
+
+* trip-point ramp with the loop frozen, one decision on every grid point
+.subckt tripramp tsw vd latch mark params: start=0 span=10m steps=64
+vtsw tsw 0 pwl(0 0 {start-60n} 0 {start-59.9n} 1 {start-40n} 1 {start-39.9n} 0)
+vvd vd 0 pwl(0 0 {start-20n} 0 {start-19.9n} {-span} {start+steps*tgrid} {span} {start+steps*tgrid+0.1n} 0)
+vlatch latch 0 pulse(0 1 {start+tgrid-2.6n} 0.1n 0.1n 2.7n {tgrid} {steps})
+vmark mark 0 pwl(0 0 {start} 0 {start+0.1n} 1 {start+steps*tgrid} 1 {start+steps*tgrid+0.1n} 2)
+.ends
+
+xcold tsw1 res1 lat1 cal1 dec1 sh1 calcycles start={c0} count=128
+xwake1 tsw2 res2 lat2 cal2 dec2 sh2 calcycles start={w1+60n} count=10
+xwake2 tsw3 res3 lat3 cal3 dec3 sh3 calcycles start={w2+60n} count=10
+xwake3 tsw4 res4 lat4 cal4 dec4 sh4 calcycles start={w3+60n} count=10
+xwake4 tsw5 res5 lat5 cal5 dec5 sh5 calcycles start={w4+60n} count=10
+xwake5 tsw6 res6 lat6 cal6 dec6 sh6 calcycles start={w5+60n} count=10
+xfull tsw7 res7 lat7 cal7 dec7 sh7 calcycles start={c6} count=32
+xramp1 tsw8 vd8 lat8 mk8 tripramp start={r1} span={span} steps={steps}
+xramp2 tsw9 vd9 lat9 mk9 tripramp start={r2} span={span} steps={steps}
+xramp3 tsw10 vd10 lat10 mk10 tripramp start={r3} span={span} steps={steps}
+
+* top plates at vcmt through the clear
+vtswclear tsw0 0 pwl(0 1 {tclr} 1 {tclr+0.1n} 0)
+vclr clrs 0 pwl(0 {vdd} {tclr} {vdd} {tclr+0.1n} 0)
+vpd pds 0 pwl(0 0 {p1} 0 {p1+0.1n} {vdd} {w1} {vdd} {w1+0.1n} 0
++ {w1+tgap-tpd} 0 {w1+tgap-tpd+0.1n} {vdd} {w2} {vdd} {w2+0.1n} 0
++ {w2+tgap-tpd} 0 {w2+tgap-tpd+0.1n} {vdd} {w3} {vdd} {w3+0.1n} 0
++ {w3+tgap-tpd} 0 {w3+tgap-tpd+0.1n} {vdd} {w4} {vdd} {w4+0.1n} 0
++ {w4+tgap-tpd} 0 {w4+tgap-tpd+0.1n} {vdd} {w5} {vdd} {w5+0.1n} 0)
+
+* bench controls, summed over the blocks
+btsw tsws 0 v = {vdd}*(v(tsw0)+v(tsw1)+v(tsw2)+v(tsw3)+v(tsw4)+v(tsw5)+v(tsw6)+v(tsw7)+v(tsw8)+v(tsw9)+v(tsw10))
+bvd vd 0 v = {lsb}*(v(res1)+v(res2)+v(res3)+v(res4)+v(res5)+v(res6)+v(res7)) + v(vd8)+v(vd9)+v(vd10)
+blatch latchs 0 v = {vdd}*(v(lat1)+v(lat2)+v(lat3)+v(lat4)+v(lat5)+v(lat6)+v(lat7)+v(lat8)+v(lat9)+v(lat10))
+bcal cals 0 v = {vdd}*(v(cal1)+v(cal2)+v(cal3)+v(cal4)+v(cal5)+v(cal6)+v(cal7))
+bshare shares 0 v = {vdd}*(v(sh1)+v(sh2)+v(sh3)+v(sh4)+v(sh5)+v(sh6)+v(sh7))*v(resolved)
+
+* mark is odd during ramp k (2k-1) and even between ramps
+bmark mark 0 v = v(mk8)+v(mk9)+v(mk10)
+
+* simulated temperature, read once by the control section
+btemperature temperature 0 v = temper
+
+* Bench logic, outside the slice: sar_logic shares only a decision that has
+* resolved by the end of the slot latch, so the hold follows the outputs while
+* the slot latch is high and keeps what it saw last until the share pulse.
+bdecided decided 0 v = 0.5 + 0.5*tanh(20*(abs(v(outp) - v(outn)) - {vdd/2}))
+bstrobe strobe 0 v = v(dec1)+v(dec2)+v(dec3)+v(dec4)+v(dec5)+v(dec6)+v(dec7)
+sstrobe decided resolved strobe 0 strobesw
+chold resolved 0 1p
+.model strobesw sw vt=0.5 vh=0.05 ron=100 roff=1e13
+
+* controls through 50 ohm
+rtsw tsws tsw 50
+rlatch latchs latch 50
+rcal cals cal 50
+rshare shares share 50
+rclr clrs clr 50
+rpd pds pd 50
+vtrk trks 0 {vdd}
+rtrk trks on 50
+vtrkb trkbs 0 0
+rtrkb trkbs off 50
+
+* One side of the cdac while it tracks, from the kit's devices: its 64 unit
+* capacitors, bottom-plate and top-plate wire loads, the input switches of
+* every bit side by side, and the top-plate switch. With trk high every bottom plate follows the input, so the bits
+* share one bottom node, and the open reference switches are left out, since
+* their junctions load only the driven bottom plates. The units are one instance with m=64, so they share
+* one mismatch draw, which moves the gain of a side but not the offset.
+.subckt dacside vdd vss vin top vcmt tsw on off
+xunits top bottom sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=1 m=64
+cbottom bottom vss 25.4f
+ctop top vss 8f
+xinn bottom on vin vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=26.88 nf=14 ad=3.898 as=4.454 pd=30.94 ps=35.36
+xinp bottom off vin vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=96 nf=30 ad=13.92 as=14.85 pd=104.7 ps=111.7
+xtop top tsw vcmt vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+.ends
+
+* supply
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+
+* differential input vd about 0.9 V through 200 ohm
+bsp sp 0 v = 0.9 + v(vd)/2
+bsn sn 0 v = 0.9 - v(vd)/2
+rsp sp vinp 200
+rsn sn vinn 200
+
+xdacp vdd vss vinp topp vcmt tsw on off dacside
+xdacn vdd vss vinn topn vcmt tsw on off dacside
+xacross topp tsw topn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+xdut vdd vss topp topn vcmt latch cal share clr pd outp outn comparator
+
+* sar_logic inputs on each output: NOR, result latches or inverter, catch
+cop outp 0 10f
+con outn 0 10f
+
+* Balanced StrongARM decisions need trtol=1 to stay monotonic along a ramp,
+* and with it reltol can be loosened to save Newton iterations.
+.option trtol=1 reltol=2e-3
+.tran 5n {tend} 0 100n
+
+.control
+op
+if v(temperature) > 30
+  alterparam hot=1
+  reset
+end
+save v(mark) v(vd) v(outp) v(outn)
+run
+linearize v(mark) v(vd) v(outp) v(outn)
+set src = $curplot
+set wr_singlescale
+set wr_vecnames
+unset appendwrite
+
+* one block per ramp, each in its own plot so wrdata sees the slice length
+foreach ramp 1 2 3
+  let first = mean(v(mark) lt 2*$ramp - 1.5)*length(v(mark))
+  let last = mean(v(mark) lt 2*$ramp - 0.5)*length(v(mark)) - 1
+  setplot new
+  let time = {$src}.time[{$src}.first, {$src}.last]
+  let ramp = ({$src}.v(mark)[{$src}.first, {$src}.last] + 1)/2
+  let vd = {$src}.v(vd)[{$src}.first, {$src}.last]
+  let outp = {$src}.v(outp)[{$src}.first, {$src}.last]
+  let outn = {$src}.v(outn)[{$src}.first, {$src}.last]
+  wrdata review_trip.txt ramp vd outp outn
+  set appendwrite
+  unset wr_vecnames
+  setplot $src
+end
+.endc
+.end
