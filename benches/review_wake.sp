@@ -97,6 +97,8 @@ btemperature temperature 0 v = temper
 * Bench logic, outside the slice: sar_logic shares only a decision that has
 * resolved by the end of the slot latch, so the hold follows the outputs while
 * the slot latch is high and keeps what it saw last until the share pulse.
+* These behavioural sources and the switch only read outp and outn and gate the
+* bench's share pulse, so nothing ideal sits in the slice's analog path.
 bdecided decided 0 v = 0.5 + 0.5*tanh(20*(abs(v(outp) - v(outn)) - {vdd/2}))
 bstrobe strobe 0 v = v(dec1)+v(dec2)+v(dec3)+v(dec4)+v(dec5)+v(dec6)+v(dec7)
 sstrobe decided resolved strobe 0 strobesw
@@ -117,10 +119,11 @@ rtrkb trkbs off 50
 
 * One side of the cdac while it tracks, from the kit's devices: its 64 unit
 * capacitors, bottom-plate and top-plate wire loads, the input switches of
-* every bit side by side, and the top-plate switch. With trk high every bottom plate follows the input, so the bits
-* share one bottom node, and the open reference switches are left out, since
-* their junctions load only the driven bottom plates. The units are one instance with m=64, so they share
-* one mismatch draw, which moves the gain of a side but not the offset.
+* every bit side by side, and the top-plate switch. With trk high every bottom
+* plate follows the input, so the bits share one bottom node, and the open
+* reference switches are left out, since their junctions load only the driven
+* bottom plates. The units are one instance with m=64, so they share one
+* mismatch draw, which moves the gain of a side but not the offset.
 .subckt dacside vdd vss vin top vcmt tsw on off
 xunits top bottom sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=1 m=64
 cbottom bottom vss 25.4f

@@ -29,7 +29,9 @@ proc loop::imbalances {table part} {
 }
 
 # steps of both parts, at the ADC input: a step is right when it moves the
-# imbalance toward zero by at least the least step
+# imbalance toward zero by at least the least step. The mean size counts
+# only conversions that stepped, since a conversion without a share is
+# already missing from the count of right steps.
 proc loop::figures {path} {
     variable least
     set table [waves::read $path]
@@ -44,10 +46,12 @@ proc loop::figures {path} {
         if {$start == 0} { error "part $part starts balanced" }
         foreach before [lrange $imbalances 0 end-1] after [lrange $imbalances 1 end] {
             set step [expr {($after - $before) * $gain}]
-            if {abs($step) >= $least && $step * $start < 0} { incr right }
+            if {abs($step) < $least} continue
+            if {$step * $start < 0} { incr right }
             lappend sizes [expr {abs($step)}]
         }
     }
+    if {[llength $sizes] == 0} { error "no conversion stepped C_cal" }
     set mean [expr {[tcl::mathop::+ {*}$sizes] / [llength $sizes]}]
     return [list steps_right $right step_mv [expr {$mean * 1e3}]]
 }

@@ -1,4 +1,4 @@
-# Trip points of the four ramps written by benches/offset.sp
+# Trip points of the ramps written by benches/offset.sp and the review decks
 
 source [file join [file dirname [file normalize [info script]]] waves.tcl]
 
@@ -12,7 +12,8 @@ proc trip::decisions {table ramp} {
     set unresolved 0
     foreach index [waves::column $table ramp] vd [waves::column $table vd] \
             outp [waves::column $table outp] outn [waves::column $table outn] {
-        if {abs($index - round($index)) > 1e-6} { error "ramp index $index is not a whole number" }
+        # linearize can land a sample a femtosecond into the edge of the mark
+        if {abs($index - round($index)) > 1e-3} { error "ramp index $index is not a whole number" }
         if {round($index) != $ramp} continue
         set difference [expr {$outp - $outn}]
         if {$difference > 0.5} {

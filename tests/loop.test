@@ -33,9 +33,13 @@ test loop-sign-1 {a step away from balance is not counted} -body {
     figures_of loop_wrong_step.txt
 } -result {11 0.600}
 
-test loop-sign-2 {a conversion without a share is not counted and lowers the mean} -body {
+test loop-sign-2 {a conversion without a share is not counted and leaves the mean alone} -body {
     figures_of loop_no_share.txt
-} -result {11 0.550}
+} -result {11 0.600}
+
+test loop-missing-3 {a record in which C_cal never steps fails} -body {
+    figures_of loop_frozen.txt
+} -returnCodes error -result {no conversion stepped C_cal}
 
 test loop-missing-1 {a missing file fails} -body {
     loop::figures $cases/no_such_record.txt

@@ -91,6 +91,10 @@ test trip-script-3 {the script exits non-zero without SIGNOFF_DIR} -body {
     }
 } -returnCodes error -match glob -result {trip: SIGNOFF_DIR is not set*}
 
+test trip-garbled-3 {a ramp index between two ramps fails} -body {
+    trip::figures $cases/trip_between.txt
+} -returnCodes error -result {ramp index 1.5 is not a whole number}
+
 test trip-every-1 {every ramp of a record, signed, in order} -body {
     lmap value [trip::every $cases/trip_clean.txt] {format %.2f $value}
 } -result {-4.00 1.00 2.00 -3.00}
