@@ -8,24 +8,25 @@
 .param tcyc=20n tgrid=5n
 .param tpd=1m
 
-* Slot pulses of sar_logic at each corner, from benches/review_slot_timing.sp
-* (threshold to threshold at vdd/2): bit latch, bit latch fall to cal, cal to
-* slot latch, slot latch, slot latch fall to cal fall, to share, share.
-* tt             0.46  0.54  2.09  0.76  0.23  0.38  0.48 ns
-* ss_cold        0.56  0.84  3.28  1.12  0.34  0.58  0.75 ns
-* ss_hot         0.54  0.79  2.96  1.33  0.35  0.56  0.82 ns
-* ff_hot         0.41  0.39  1.51  0.57  0.17  0.28  0.34 ns
+* Slot pulses of sar_logic in the whole core at each corner, from
+* benches/review_core_timing.sp (threshold to threshold at vdd/2, mean of two
+* conversions): bit latch, bit latch fall to cal, cal to slot latch, slot
+* latch, slot latch fall to cal fall, to share, share.
+* tt             0.96  0.82  2.11  0.80  0.20  0.37  0.48 ns
+* ss_cold        1.64  1.22  3.31  1.20  0.30  0.74  0.56 ns
+* ss_hot         1.56  1.19  2.98  1.39  0.30  0.48  0.86 ns
+* ff_hot         0.62  0.60  1.53  0.59  0.14  0.28  0.33 ns
 * The control section sets hot from the simulated temperature, which tells
 * ss_cold from ss_hot, since both run at 1.62 V.
 .param hot=0
 .param ss={vdd < 1.7} ff={vdd > 1.9}
-.param wbit={ss ? (hot ? 0.54n : 0.56n) : ff ? 0.41n : 0.46n}
-.param gcal={ss ? (hot ? 0.79n : 0.84n) : ff ? 0.39n : 0.54n}
-.param hold={ss ? (hot ? 2.96n : 3.28n) : ff ? 1.51n : 2.09n}
-.param wdec={ss ? (hot ? 1.33n : 1.12n) : ff ? 0.57n : 0.76n}
-.param gcalf={ss ? (hot ? 0.35n : 0.34n) : ff ? 0.17n : 0.23n}
-.param gshare={ss ? (hot ? 0.56n : 0.58n) : ff ? 0.28n : 0.38n}
-.param wshare={ss ? (hot ? 0.82n : 0.75n) : ff ? 0.34n : 0.48n}
+.param wbit={ss ? (hot ? 1.56n : 1.64n) : ff ? 0.62n : 0.96n}
+.param gcal={ss ? (hot ? 1.19n : 1.22n) : ff ? 0.60n : 0.82n}
+.param hold={ss ? (hot ? 2.98n : 3.31n) : ff ? 1.53n : 2.11n}
+.param wdec={ss ? (hot ? 1.39n : 1.20n) : ff ? 0.59n : 0.80n}
+.param gcalf={ss ? 0.30n : ff ? 0.14n : 0.20n}
+.param gshare={ss ? (hot ? 0.48n : 0.74n) : ff ? 0.28n : 0.37n}
+.param wshare={ss ? (hot ? 0.86n : 0.56n) : ff ? 0.33n : 0.48n}
 
 * slot times within a bench cycle, pulse widths less one 0.1 ns edge
 .param tbit=4n tcal={tbit+wbit+gcal} tslot={tcal+hold} tshare={tslot+wdec+gshare}
@@ -76,7 +77,7 @@ btsw tsws 0 v = {vdd}*(v(tsw0)+v(tsw1)+v(tsw2)+v(tsw3)+v(tsw4)+v(tsw5))
 bvd vd 0 v = {lsb}*(v(res1)+v(res2)) + v(vd3)+v(vd4)+v(vd5)
 blatch latchs 0 v = {vdd}*(v(lat1)+v(lat2)+v(lat3)+v(lat4)+v(lat5))
 bcal cals 0 v = {vdd}*(v(cal1)+v(cal2))
-bshare shares 0 v = {vdd}*(v(sh1)+v(sh2))*v(resolved)
+bshare shares 0 v = {vdd}*(v(sh1)+v(sh2))*u(v(resolved)-0.5)
 
 * mark is odd during ramp k (2k-1) and even between ramps
 bmark mark 0 v = v(mk3)+v(mk4)+v(mk5)
@@ -92,7 +93,7 @@ btemperature temperature 0 v = temper
 bdecided decided 0 v = 0.5 + 0.5*tanh(20*(abs(v(outp) - v(outn)) - {vdd/2}))
 bstrobe strobe 0 v = v(dec1)+v(dec2)
 sstrobe decided resolved strobe 0 strobesw
-chold resolved 0 1p
+chold resolved 0 0.1p
 .model strobesw sw vt=0.5 vh=0.05 ron=100 roff=1e13
 
 * controls through 50 ohm
