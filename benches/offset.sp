@@ -3,7 +3,7 @@
 .include build/xschem/comparator.spice
 
 .param lsb=12.5m
-.param span=5m steps=32 spanu=40m stepsu=32
+.param span=7.5m steps=30 spanu=40m stepsu=32
 .param tcyc=20n tgrid=5n tpd=100u
 
 * Slot pulses of sar_logic in the whole core at each corner, from

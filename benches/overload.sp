@@ -37,13 +37,15 @@
 .param tcalend={tslot+wdec+gcalf}
 
 * sequence: clear, 64 cycles with alternating 1 LSB residues, 100 overload
-* cycles, ramp, then 48 cycles with +1 LSB, ramp, one more, ramp, and the same
-* with -1 LSB. Ramps after consecutive cycles catch both phases of the loop's
-* dither, and their mean is the trip point.
+* cycles, ramp; then clear, 32 cycles with +1 LSB, ramp, one more, ramp, and
+* the same with -1 LSB. A noiseless loop stops where the shorted decision no
+* longer resolves in the slot, so both halves start from the same clear and
+* approach from the same side. Ramps after consecutive cycles catch both
+* phases of a loop that still dithers, and their mean is the trip point.
 .param tclr=300n
 .param c0={tclr+100n} c1={c0+64*tcyc} r1={c1+100*tcyc+100n}
-.param c2={r1+steps*tgrid+100n} r2={c2+48*tcyc+100n} c3={r2+steps*tgrid+100n} r3={c3+tcyc+100n}
-.param c4={r3+steps*tgrid+100n} r4={c4+48*tcyc+100n} c5={r4+steps*tgrid+100n} r5={c5+tcyc+100n}
+.param k2={r1+steps*tgrid+100n} c2={k2+tclr+100n} r2={c2+32*tcyc+100n} c3={r2+steps*tgrid+100n} r3={c3+tcyc+100n}
+.param k4={r3+steps*tgrid+100n} c4={k4+tclr+100n} r4={c4+32*tcyc+100n} c5={r4+steps*tgrid+100n} r5={c5+tcyc+100n}
 .param tend={r5+steps*tgrid+100n}
 
 * calibration cycles: sample, residue of size LSB, bit decision, short, slot
@@ -71,9 +73,9 @@ vmark mark 0 pwl(0 0 {start} 0 {start+0.1n} 1 {start+steps*tgrid} 1 {start+steps
 
 xconverge tsw1 res1 lat1 cal1 dec1 sh1 calcycles start={c0} count=64 size=1 alternate=1
 xover tsw2 res2 lat2 cal2 dec2 sh2 calcycles start={c1} count=100 size={over}
-xplus tsw3 res3 lat3 cal3 dec3 sh3 calcycles start={c2} count=48 size=1
+xplus tsw3 res3 lat3 cal3 dec3 sh3 calcycles start={c2} count=32 size=1
 xplus1 tsw4 res4 lat4 cal4 dec4 sh4 calcycles start={c3} count=1 size=1
-xminus tsw5 res5 lat5 cal5 dec5 sh5 calcycles start={c4} count=48 size=-1
+xminus tsw5 res5 lat5 cal5 dec5 sh5 calcycles start={c4} count=32 size=-1
 xminus1 tsw6 res6 lat6 cal6 dec6 sh6 calcycles start={c5} count=1 size=-1
 xrampover tsw7 vd7 lat7 mk7 tripramp start={r1} span={span} steps={steps}
 xrampplus tsw8 vd8 lat8 mk8 tripramp start={r2} span={fine} steps={steps}
@@ -81,9 +83,11 @@ xrampplus1 tsw9 vd9 lat9 mk9 tripramp start={r3} span={fine} steps={steps}
 xrampminus tsw10 vd10 lat10 mk10 tripramp start={r4} span={fine} steps={steps}
 xrampminus1 tsw11 vd11 lat11 mk11 tripramp start={r5} span={fine} steps={steps}
 
-* top plates at vcmt through the clear
-vtswclear tsw0 0 pwl(0 1 {tclr} 1 {tclr+0.1n} 0)
-vclr clrs 0 pwl(0 {vdd} {tclr} {vdd} {tclr+0.1n} 0)
+* top plates at vcmt through each clear
+vtswclear tsw0 0 pwl(0 1 {tclr} 1 {tclr+0.1n} 0 {k2} 0 {k2+0.1n} 1 {k2+tclr} 1 {k2+tclr+0.1n} 0
++ {k4} 0 {k4+0.1n} 1 {k4+tclr} 1 {k4+tclr+0.1n} 0)
+vclr clrs 0 pwl(0 {vdd} {tclr} {vdd} {tclr+0.1n} 0 {k2} 0 {k2+0.1n} {vdd} {k2+tclr} {vdd} {k2+tclr+0.1n} 0
++ {k4} 0 {k4+0.1n} {vdd} {k4+tclr} {vdd} {k4+tclr+0.1n} 0)
 vpd pds 0 0
 
 * bench controls, summed over the blocks
