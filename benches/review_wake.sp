@@ -4,7 +4,7 @@
 .param vdd=1.8
 
 .param lsb=12.5m
-.param span=5m steps=32
+.param span=7.5m steps=30
 .param tcyc=20n tgrid=5n
 .param tpd=100u tgap={tpd+60n+10*tcyc+100n}
 
