@@ -11,7 +11,7 @@ KIT_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/synth/sequencer.spice
 
-.PHONY: all netlists synth cosim standby-nodes check-rtl test signoff ci pending clean block
+.PHONY: review all netlists synth cosim standby-nodes check-rtl test signoff ci pending clean block
 
 all: netlists synth cosim standby-nodes
 
@@ -58,6 +58,13 @@ build/standby/sar_logic_nodes.spice: build/xschem/sar_logic.spice scripts/standb
 # one hand-run block bench at one corner: make block BENCH=comparator_speed CORNER=ss_cold
 block: netlists
 	tclsh scripts/block.tcl $(BENCH) $(CORNER)
+
+# design-review cases at ff_hot: five 100 us wakes of 10, then 32; a 1 ms power-down
+review: netlists
+	tclsh scripts/block.tcl review_wake ff_hot
+	tclsh scripts/trip.tcl build/blocks/ff_hot/review_wake/review_trip.txt
+	tclsh scripts/block.tcl review_long_pd ff_hot
+	tclsh scripts/trip.tcl build/blocks/ff_hot/review_long_pd/review_trip.txt
 
 signoff: all
 	signoff run signoff/vicwakesar.toml

@@ -6,25 +6,7 @@
 .param span=7.5m steps=30 spanu=40m stepsu=32
 .param tcyc=20n tgrid=5n tpd=100u
 
-* Slot pulses of sar_logic in the whole core at each corner, from
-* benches/review_core_timing.sp (threshold to threshold at vdd/2, mean of two
-* conversions): bit latch, bit latch fall to cal, cal to slot latch, slot
-* latch, slot latch fall to cal fall, to share, share.
-* tt             0.96  0.82  2.11  0.80  0.20  0.37  0.48 ns
-* ss_cold        1.64  1.22  3.31  1.20  0.30  0.74  0.56 ns
-* ss_hot         1.56  1.19  2.98  1.39  0.30  0.48  0.86 ns
-* ff_hot         0.62  0.60  1.53  0.59  0.14  0.28  0.33 ns
-* The control section sets hot from the simulated temperature, which tells
-* ss_cold from ss_hot, since both run at 1.62 V.
-.param hot=0
-.param ss={vdd < 1.7} ff={vdd > 1.9}
-.param wbit={ss ? (hot ? 1.56n : 1.64n) : ff ? 0.62n : 0.96n}
-.param gcal={ss ? (hot ? 1.19n : 1.22n) : ff ? 0.60n : 0.82n}
-.param hold={ss ? (hot ? 2.98n : 3.31n) : ff ? 1.53n : 2.11n}
-.param wdec={ss ? (hot ? 1.39n : 1.20n) : ff ? 0.59n : 0.80n}
-.param gcalf={ss ? 0.30n : ff ? 0.14n : 0.20n}
-.param gshare={ss ? (hot ? 0.48n : 0.74n) : ff ? 0.28n : 0.37n}
-.param wshare={ss ? (hot ? 0.86n : 0.56n) : ff ? 0.33n : 0.48n}
+.include benches/slot_timing.spice
 
 * slot times within a bench cycle, pulse widths less one 0.1 ns edge
 .param tbit=4n tcal={tbit+wbit+gcal} tslot={tcal+hold} tshare={tslot+wdec+gshare}

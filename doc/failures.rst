@@ -375,3 +375,38 @@ Three dummy gates on outn turned the ff_hot codes of the first-cut
 comparator from 3 LSB high to 2 LSB low. Trimming loads per corner against an
 unbuffered comparator is no fix, so they were taken out, and the buffered
 comparator replaces it.
+
+Real cdac too slow for the offset deck
+--------------------------------------
+
+With the cdac cell itself behind the comparator, an offset run took 127 s of
+CPU, against a budget of 25 s, because most of its 167 MOSFETs are static
+logic. A stand-in of the cdac's own kit devices while it tracks (unit
+capacitors, wire loads, input and top-plate switches) gives the same trip
+points at tt in about 25 to 30 s.
+
+Offset pulses taken from the wrong bench
+----------------------------------------
+
+The first slot pulses of the offset deck came from sar_logic's block bench,
+whose stand-in comparator decides in 0.25 to 0.5 ns and which then ran at
+1.8 V at every corner. The bit latch read 0.46 ns against 0.96 ns in the
+core, and at ff_hot no share followed at all. The pulses now come from the
+whole core (``benches/review_core_timing.sp``) and sit in
+``benches/slot_timing.spice``, shared by the offset and overload decks.
+
+Bench share gate missed late decisions
+--------------------------------------
+
+The offset deck shares only a decision that resolved before the slot latch
+falls. With a 0.1 ns hold and analog gating it missed decisions that
+resolved in the last 0.1 ns, so the loop never stepped with mismatch. A
+10 ps hold and a digital gate fixed it.
+
+Ramp reset overlapped the last calibration cycle
+------------------------------------------------
+
+The inherited offset deck started each trip ramp's top-plate reset 20 ns
+before the last calibration block ended. Once the residue ran into the next
+reset, the overlap read a whole LSB as offset at ss_hot. Ramps now start
+100 ns after each block.
