@@ -70,7 +70,9 @@ cdone done 0 20f
 cready ready 0 20f
 
 .param tstop={13*period+2n}
-.tran 20p {tstop} 0 100p
+* The StrongARM regenerates in about 100 ps at ff_hot, and a 100 ps maximum
+* step let it resolve the wrong way (12 LSB of code error); 50 ps does not.
+.tran 20p {tstop} 0 50p
 
 .control
 set wr_singlescale

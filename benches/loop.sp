@@ -84,7 +84,9 @@ vgain gain 0 {gain}
 btemperature temperature 0 v = temper
 
 .param tstop={7*period+12n}
-.tran 20p {tstop} 0 100p
+* The StrongARM regenerates in about 100 ps at ff_hot, and a 100 ps maximum
+* step let it resolve the wrong way (12 LSB of code error); 50 ps does not.
+.tran 20p {tstop} 0 50p
 
 .control
 op

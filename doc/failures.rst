@@ -410,3 +410,13 @@ The inherited offset deck started each trip ramp's top-plate reset 20 ns
 before the last calibration block ended. Once the residue ran into the next
 reset, the overlap read a whole LSB as offset at ss_hot. Ramps now start
 100 ns after each block.
+
+Fast decisions lost to the time step at ff_hot
+----------------------------------------------
+
+With the buffered comparator and the second-cut sar_logic, convert gave 12
+LSB of code error at ff_hot. A record of the StrongARM with a 10 ps step
+showed the same decision coming out right: with the 100 ps maximum step the
+regeneration, about 100 ps long at ff_hot, was resolved the wrong way. A 50 ps
+maximum step (7.2 min of CPU at ff_hot) and trtol=1 with 100 ps (8.7 min) both
+give 1 LSB there, and the whole-core decks now use 50 ps.
