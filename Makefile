@@ -11,7 +11,7 @@ KIT_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/synth/sequencer.spice
 
-.PHONY: review all netlists synth cosim standby-nodes check-rtl test signoff ci pending clean block
+.PHONY: review cal-sweep all netlists synth cosim standby-nodes check-rtl test signoff ci pending clean block
 
 all: netlists synth cosim standby-nodes
 
@@ -65,6 +65,10 @@ review: netlists
 	tclsh scripts/trip.tcl build/blocks/ff_hot/review_wake/review_trip.txt
 	tclsh scripts/block.tcl review_long_pd ff_hot
 	tclsh scripts/trip.tcl build/blocks/ff_hot/review_long_pd/review_trip.txt
+
+# V_cal sweep of the comparator, correction range and local step at every corner
+cal-sweep: netlists
+	for corner in tt ss_cold ss_hot ff_hot; do tclsh scripts/block.tcl comparator_cal $$corner || exit 1; done
 
 signoff: all
 	signoff run signoff/vicwakesar.toml

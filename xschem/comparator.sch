@@ -88,9 +88,9 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -1100 0 0 {name=Mupp L=0.15 W=0.84 nf=1 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -1100 0 0 {name=Mupn L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2050 -960 0 0 {name=Mlift L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {lvt, so vcalh still passes at 1.62 V} 2300 -1110 0 0 0.35 0.35 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 -800 0 0 {name=Cstorep model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 -800 0 0 {name=Cstoren model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-T {C_s, 9.2 fF} 2300 -810 0 0 0.35 0.35 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 -800 0 0 {name=Cstorep model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 -800 0 0 {name=Cstoren model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+T {C_s 1.5 x 1.5: the 2 x 2 unit stepped 0.85 mV at the ADC input, over 0.7} 2300 -810 0 0 0.35 0.35 {}
 C {devices/capa.sym} 2420 -800 0 0 {name=Cwiresp m=1 value=0.5f}
 C {devices/capa.sym} 2520 -800 0 0 {name=Cwiresn m=1 value=0.5f}
 T {estimated plate loads} 2400 -730 0 0 0.35 0.35 {}
