@@ -43,7 +43,10 @@ proc via3 {x y} {
 
 # Shapes of a generated cell in its own coordinates, by layer.
 proc shapes {cell} {
-    global build
+    global build parsed
+    if {[info exists parsed($cell)]} {
+        return $parsed($cell)
+    }
     load $cell
     save $build/cells/$cell
     load comparator
@@ -60,6 +63,7 @@ proc shapes {cell} {
         }
     }
     close $in
+    set parsed($cell) $found
     return $found
 }
 
@@ -296,7 +300,7 @@ mos Msharep $nfet 0.42 0.15 1 {storep calp} share vss
 mos Mpdp $nfet 0.42 0.15 1 {storep vss} pd vss
 mos Mupp $nlvt 0.84 0.15 1 {lift storep} outn vss
 mos Mdownp $nfet 0.42 0.15 1 {storep dump} outp vss
-mos Mdump $nfet 0.42 0.15 1 {dump vss} cal vss
+set dump [mos Mdump $nfet 0.42 0.15 1 {dump vss} cal vss]
 mos Mlift $nlvt 0.84 0.15 1 {vcalh lift} cal vss
 mos Mdownn $nfet 0.42 0.15 1 {storen dump} outn vss 1
 mos Mupn $nlvt 0.84 0.15 1 {lift storen} outp vss 1
@@ -313,7 +317,7 @@ mos Mfirena $nfet 2 0.15 1 {lreset firemid} latch vss
 mos Mfirenb $nfet 2 0.15 1 {firemid vss} latchd vss
 mos Mdelaypd $pfet 1 0.15 1 {delaymid vdd} pd vdd
 mos Mrepp $pfet 2 0.15 1 {reptop delaymid} latchb vdd
-res Rrep sky130_fd_pr__res_high_po_0p69 0.69 14.505 2 replica reptop
+set rrep [res Rrep sky130_fd_pr__res_high_po_0p69 0.69 14.505 2 replica reptop]
 mos Mrepn $nfet 1 0.15 1 {replica vss} latchb vss
 mos Mrepnpd $nfet 0.42 0.15 1 {replica vss} pd vss
 mos Mdetp $pfet 1 0.15 1 {settled_n vdd} replica vdd
@@ -323,33 +327,47 @@ mos Msetn $nfet 0.5 0.15 1 {latchd vss} settled_n vss
 
 set row_right $cursor
 
-# capacitors above the channel: C_s between the two C_cal, the levels and the replica aside
-set caps {
-    Cvcmt 20 vcmt
-    Cvcalh 10 vcalh
-    Ccalp 26 calp
-    Cstorep 2 storep
-    Cstoren 2 storen
-    Ccaln 26 caln
-    Crep 3.7 replica
+# capacitors above the channel: C_s between the two C_cal, centred on the loop's switches,
+# the levels to their left and the replica over its resistor
+set loop_mid [expr {([dict get $dump x1] + [dict get $dump x2]) / 2.0}]
+set rrep_mid [expr {([dict get $rrep x1] + [dict get $rrep x2]) / 2.0}]
+proc cap_width {size} {
+    return [expr {$size + 1.86}]
 }
+set cal_x [expr {$loop_mid - 3.0 - [cap_width 2] - [cap_width 26]}]
+set caps [list \
+    Cvcmt 20 vcmt [expr {$cal_x - 4.0 - [cap_width 10] - [cap_width 20]}] \
+    Cvcalh 10 vcalh [expr {$cal_x - 2.0 - [cap_width 10]}] \
+    Ccalp 26 calp $cal_x \
+    Cstorep 2 storep [expr {$loop_mid - 1.0 - [cap_width 2]}] \
+    Cstoren 2 storen [expr {$loop_mid + 1.0}] \
+    Ccaln 26 caln [expr {$loop_mid + 3.0 + [cap_width 2]}] \
+    Crep 3.7 replica [expr {$rrep_mid - [cap_width 3.7] / 2.0}]]
 
-# channel: one met3 track a net, nets in a fixed order, the supplies outermost
-set nets {}
+# channel: one met3 track a net, the supplies outermost
+# Each differential pair runs on two neighbouring tracks between ground shields, so that both
+# halves see the same coupling; 3 fF more on one StrongARM output moved the trip point by 30 mV.
+set pairs {{ampn ampp} {decidep deciden} {xp xn} {bufferp buffern} {outp outn} {inp inn} {calp caln} {storep storen}}
+set nets [list vdd shield0]
+set shields {shield0}
+foreach pair $pairs {
+    set shield shield[llength $shields]
+    lappend nets {*}$pair $shield
+    lappend shields $shield
+}
 foreach t $taps {
     set net [lindex $t 0]
     if {$net ni $nets && $net ni {vdd vss}} {
         lappend nets $net
     }
 }
-foreach {inst size net} $caps {
+foreach {inst size net x} $caps {
     if {$net ni $nets} {
         lappend nets $net
     }
 }
-set nets [concat vdd $nets vss]
+lappend nets vss
 
-set pitch 0.9
 set track_y [dict create]
 set y [expr {$row_top + 1.5}]
 foreach net $nets {
@@ -357,15 +375,14 @@ foreach net $nets {
     set y [expr {$y + $width / 2.0}]
     dict set track_y $net $y
     dict set track_w $net $width
-    set y [expr {$y + $width / 2.0 + $pitch - 0.4}]
+    set y [expr {$y + $width / 2.0 + 0.6}]
 }
 set channel_top $y
 
 # capacitor row
 set cap_y [expr {$channel_top + 2.0}]
-set cap_x [expr {($row_right - 120.0) / 2.0}]
 set cap_taps {}
-foreach {inst size net} $caps {
+foreach {inst size net cap_x} $caps {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $inst w $size l $size
     select cell $inst
@@ -396,7 +413,7 @@ foreach {inst size net} $caps {
     rect m4 $x1 [expr {$ty - 0.17}] $x2 [expr {$oy + $m1y + 0.5}]
     via3 $xc $ty
     lappend cap_taps [list $net $xc]
-    set cap_x [expr {$bx2 + 2.0}]
+    puts "$inst [format %.2f $bx1] [format %.2f $bx2]"
 }
 
 # verticals and vias onto the tracks
@@ -412,6 +429,36 @@ foreach t $cap_taps {
     lassign $t net x
     dict lappend span $net $x
 }
+
+# Both halves of a pair span the same length.
+foreach pair $pairs {
+    lassign $pair a b
+    if {[dict exists $span $a] && [dict exists $span $b]} {
+        set both [concat [dict get $span $a] [dict get $span $b]]
+        set ends [list [tcl::mathfunc::min {*}$both] [tcl::mathfunc::max {*}$both]]
+        dict lappend span $a {*}$ends
+        dict lappend span $b {*}$ends
+    }
+}
+
+# Shields reach the ground track on met2 left of the devices.
+set shield_x [expr {-1.0 - 0.6 * [llength $shields]}]
+set x [expr {-1.0}]
+foreach shield $shields {
+    set y [dict get $track_y $shield]
+    set x2 -1e9
+    foreach net $nets {
+        if {abs([dict get $track_y $net] - $y) < 1.5 && [dict exists $span $net]} {
+            set x2 [expr {max($x2, [tcl::mathfunc::max {*}[dict get $span $net]])}]
+        }
+    }
+    rect m3 [expr {$shield_x - 0.4}] [expr {$y - 0.2}] [expr {$x2 + 0.4}] [expr {$y + 0.2}]
+    via2 $x $y
+    via2 $x [dict get $track_y vss]
+    rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [dict get $track_y vss]
+    set x [expr {$x - 0.6}]
+}
+dict lappend span vss [expr {$shield_x - 0.4}]
 
 # tracks, with the ports labelled on them
 set ports {vdd vss inp inn vcmt latch cal share clr pd outp outn}

@@ -50,9 +50,6 @@ T {about 15 kohm, output common mode near 0.45 V} 100 -950 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -780 0 0 {name=Meq L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -780 0 0 {name=Mshort L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {input short, 0.13 to 0.19 ns with the DAC top plates, so 310 mV falls under 1.8 mV within 1 ns} 80 -790 0 0 0.35 0.35 {}
-C {devices/capa.sym} 300 -1240 0 0 {name=Cwireap m=1 value=2f}
-C {devices/capa.sym} 400 -1240 0 0 {name=Cwirean m=1 value=2f}
-T {estimated wire loads} 260 -1170 0 0 0.35 0.35 {}
 T {StrongARM latch} 700 -1550 0 0 0.6 0.6 {}
 C {sky130_fd_pr/pfet_01v8.sym} 850 -1400 0 0 {name=Mltail L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -1240 0 0 {name=Mlatp L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -66,9 +63,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 700 -760 0 0 {name=Mresetop L=0.15 W=0.42 nf=1 mu
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -760 0 0 {name=Mreseton L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -600 0 0 {name=Mresetxp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -600 0 0 {name=Mresetxn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/capa.sym} 1300 -1080 0 0 {name=Cwireop m=1 value=1f}
-C {devices/capa.sym} 1400 -1080 0 0 {name=Cwireon m=1 value=1f}
-T {estimated wire loads} 1260 -1010 0 0 0.35 0.35 {}
 T {Latch timing} 700 -450 0 0 0.6 0.6 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=Minvp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -160 0 0 {name=Minvn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -91,9 +85,6 @@ T {lvt, so vcalh still passes at 1.62 V} 2300 -1110 0 0 0.35 0.35 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 -800 0 0 {name=Cstorep model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 -800 0 0 {name=Cstoren model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 T {C_s, 9.2 fF} 2300 -810 0 0 0.35 0.35 {}
-C {devices/capa.sym} 2420 -800 0 0 {name=Cwiresp m=1 value=0.5f}
-C {devices/capa.sym} 2520 -800 0 0 {name=Cwiresn m=1 value=0.5f}
-T {estimated plate loads} 2400 -730 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -640 0 0 {name=Mpdp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 -640 0 0 {name=Mpdn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {in power-down every far side rests on vss (vcmt collapses too)} 2300 -650 0 0 0.35 0.35 {}
@@ -176,10 +167,6 @@ C {devices/lab_pin.sym} 20 -810 0 1 {name=l69 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} -20 -780 0 0 {name=l70 sig_type=std_logic lab=cal}
 C {devices/lab_pin.sym} 20 -750 0 1 {name=l71 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 20 -780 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 300 -1270 0 1 {name=l73 sig_type=std_logic lab=ampp}
-C {devices/lab_pin.sym} 300 -1210 0 1 {name=l74 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 400 -1270 0 1 {name=l75 sig_type=std_logic lab=ampn}
-C {devices/lab_pin.sym} 400 -1210 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 870 -1370 0 1 {name=l77 sig_type=std_logic lab=ltail}
 C {devices/lab_pin.sym} 830 -1400 0 0 {name=l78 sig_type=std_logic lab=lreset}
 C {devices/lab_pin.sym} 870 -1430 0 1 {name=l79 sig_type=std_logic lab=vdd}
@@ -224,10 +211,6 @@ C {devices/lab_pin.sym} 1020 -630 0 1 {name=l117 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 980 -600 0 0 {name=l118 sig_type=std_logic lab=lreset}
 C {devices/lab_pin.sym} 1020 -570 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 -600 0 1 {name=l120 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1300 -1110 0 1 {name=l121 sig_type=std_logic lab=decidep}
-C {devices/lab_pin.sym} 1300 -1050 0 1 {name=l122 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1400 -1110 0 1 {name=l123 sig_type=std_logic lab=deciden}
-C {devices/lab_pin.sym} 1400 -1050 0 1 {name=l124 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 -270 0 1 {name=l125 sig_type=std_logic lab=latchb}
 C {devices/lab_pin.sym} 680 -300 0 0 {name=l126 sig_type=std_logic lab=latch}
 C {devices/lab_pin.sym} 720 -330 0 1 {name=l127 sig_type=std_logic lab=vdd}
@@ -284,10 +267,6 @@ C {devices/lab_pin.sym} 1920 -830 0 1 {name=l189 sig_type=std_logic lab=storep}
 C {devices/lab_pin.sym} 1920 -770 0 1 {name=l190 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 -830 0 1 {name=l191 sig_type=std_logic lab=storen}
 C {devices/lab_pin.sym} 2220 -770 0 1 {name=l192 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2420 -830 0 1 {name=l193 sig_type=std_logic lab=storep}
-C {devices/lab_pin.sym} 2420 -770 0 1 {name=l194 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2520 -830 0 1 {name=l195 sig_type=std_logic lab=storen}
-C {devices/lab_pin.sym} 2520 -770 0 1 {name=l196 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1920 -670 0 1 {name=l197 sig_type=std_logic lab=storep}
 C {devices/lab_pin.sym} 1880 -640 0 0 {name=l198 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1920 -610 0 1 {name=l199 sig_type=std_logic lab=vss}
@@ -405,22 +384,7 @@ C {devices/lab_pin.sym} 1600 -460 0 0 {name=l287 sig_type=std_logic lab=buffern}
 C {devices/lab_pin.sym} 1640 -430 0 1 {name=l288 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1640 -460 0 1 {name=l289 sig_type=std_logic lab=vss}
 T {two equal inverters a side keep the StrongARM load symmetric and its polarity} 1200 -700 0 0 0.35 0.35 {}
-C {devices/capa.sym} 1800 -600 0 0 {name=Cwirebp m=1 value=0.5f}
-C {devices/lab_pin.sym} 1800 -630 0 1 {name=l290 sig_type=std_logic lab=bufferp}
-C {devices/lab_pin.sym} 1800 -570 0 1 {name=l291 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1900 -600 0 0 {name=Cwirebn m=1 value=0.5f}
-C {devices/lab_pin.sym} 1900 -630 0 1 {name=l292 sig_type=std_logic lab=buffern}
-C {devices/lab_pin.sym} 1900 -570 0 1 {name=l293 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1800 -460 0 0 {name=Cwireoutp m=1 value=1f}
-C {devices/lab_pin.sym} 1800 -490 0 1 {name=l294 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1800 -430 0 1 {name=l295 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1900 -460 0 0 {name=Cwireoutn m=1 value=1f}
-C {devices/lab_pin.sym} 1900 -490 0 1 {name=l296 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1900 -430 0 1 {name=l297 sig_type=std_logic lab=vss}
 T {inside the cell only, the route to sar_logic is in its own schematic} 1780 -400 0 0 0.35 0.35 {}
-C {devices/capa.sym} 1400 280 0 0 {name=Cwirerep m=1 value=1f}
-C {devices/lab_pin.sym} 1400 250 0 1 {name=l298 sig_type=std_logic lab=replica}
-C {devices/lab_pin.sym} 1400 310 0 1 {name=l299 sig_type=std_logic lab=vss}
 T {first stage 0.6 / 0.6, a light and equal load on each StrongARM node} 1200 -670 0 0 0.35 0.35 {}
 T {second stage P 2 / N 1 drives sar_logic inputs and the store switches, about 15 fF} 1200 -640 0 0 0.35 0.35 {}
 T {hvt pull-ups: they hold off with vdd across them in power-down, where a standard pfet leaks about 3 nA/um at 70 C} 1200 -610 0 0 0.35 0.35 {}
