@@ -79,7 +79,7 @@ proc bounds {found} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# Places a generated cell with its left edge at x and its middle at y.
+# Places a generated cell with its left edge at x and its top at y.
 # Returns the offset and the mirror flag that map the cell's own coordinates into the top cell.
 proc place {inst generator params x y {mirror 0}} {
     box values 0 0 0 0
@@ -95,7 +95,7 @@ proc place {inst generator params x y {mirror 0}} {
     }
     lassign [box values] bx1 by1 bx2 by2
     set dx [grid [expr {$x - $bx1}]]
-    set dy [grid [expr {$y - ($by1 + $by2) / 2.0}]]
+    set dy [grid [expr {$y - $by2}]]
     if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
     if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
     lassign [box values] bx1 by1 bx2 by2
@@ -226,6 +226,27 @@ proc res {inst generator w l nx a b} {
     return $cell
 }
 
+# MIM capacitor in the row. Its bottom plate goes to ground through the guard ring of the
+# device on its left, its top plate on met4 straight up to its track.
+set plates {}
+proc mim {inst size net tie} {
+    global cursor plates
+    set cell [place $inst sky130_fd_pr__cap_mim_m3_1 [list w $size l $size] [expr {$cursor + 0.6}] 0.0]
+    set x1 [dict get $cell x1]
+    set y1 [dict get $cell y1]
+    set sx [expr {$x1 - 0.6}]
+    set sy [expr {$y1 + 0.6}]
+    rect m3 [expr {$sx - 0.3}] [expr {$sy - 0.3}] [expr {$x1 + 0.3}] [expr {$sy + 0.3}]
+    via2 $sx $sy
+    via1 $sx $sy
+    lassign [ring_side $tie] rx1 ry1 rx2 ry2
+    rect m1 $rx1 [expr {$sy - 0.15}] $sx [expr {$sy + 0.15}]
+    lassign [lindex [layer_rects $cell mimcapcontact] 0] mx1 my1 mx2 my2
+    lappend plates [list $net [expr {$mx1 + 0.2}] [expr {min($mx1 + 1.2, $mx2)}] [expr {$my2 - 0.5}]]
+    advance $cell
+    return $cell
+}
+
 set pfet pfet_01v8
 set lvt pfet_01v8_lvt
 set hvt pfet_01v8_hvt
@@ -294,6 +315,24 @@ mos Mbuf1nn $nfet 0.6 0.15 1 {buffern vss} deciden vss 1
 mos Mbuf2n $hvt 2 0.15 1 {outn vdd} buffern vdd 1
 mos Mbuf2nn $nfet 1 0.15 1 {outn vss} buffern vss 1
 
+# latch timing: inverter, fire gate and replica delay
+mos Minvp $pfet 2 0.15 1 {latchb vdd} latch vdd
+mos Minvn $nfet 1 0.15 1 {latchb vss} latch vss
+mos Mfirepa $pfet 1 0.15 1 {lreset vdd} latch vdd
+mos Mfirepb $pfet 1 0.15 1 {lreset vdd} latchd vdd
+mos Mfirena $nfet 2 0.15 1 {lreset firemid} latch vss
+mos Mfirenb $nfet 2 0.15 1 {firemid vss} latchd vss
+mos Mdelaypd $pfet 1 0.15 1 {delaymid vdd} pd vdd
+mos Mrepp $pfet 2 0.15 1 {reptop delaymid} latchb vdd
+set rrep [res Rrep sky130_fd_pr__res_high_po_0p69 0.69 14.505 2 replica reptop]
+mim Crep 3.7 replica $rrep
+mos Mrepn $nfet 1 0.15 1 {replica vss} latchb vss
+mos Mrepnpd $nfet 0.42 0.15 1 {replica vss} pd vss
+mos Mdetp $pfet 1 0.15 1 {settled_n vdd} replica vdd
+mos Mdetn $nfet 0.5 0.15 1 {settled_n vss} replica vss
+mos Msetp $hvt 1 0.15 1 {latchd vdd} settled_n vdd
+mos Msetn $nfet 0.5 0.15 1 {latchd vss} settled_n vss
+
 # offset loop, mirrored about the dump and lift switches
 mos Mclearp $nfet 0.42 0.15 1 {calp vcmt} clr vss
 mos Msharep $nfet 0.42 0.15 1 {storep calp} share vss
@@ -308,29 +347,11 @@ mos Mpdn $nfet 0.42 0.15 1 {storen vss} pd vss 1
 mos Msharen $nfet 0.42 0.15 1 {storen caln} share vss 1
 mos Mclearn $nfet 0.42 0.15 1 {caln vcmt} clr vss 1
 
-# latch timing: inverter, fire gate and replica delay
-mos Minvp $pfet 2 0.15 1 {latchb vdd} latch vdd
-mos Minvn $nfet 1 0.15 1 {latchb vss} latch vss
-mos Mfirepa $pfet 1 0.15 1 {lreset vdd} latch vdd
-mos Mfirepb $pfet 1 0.15 1 {lreset vdd} latchd vdd
-mos Mfirena $nfet 2 0.15 1 {lreset firemid} latch vss
-mos Mfirenb $nfet 2 0.15 1 {firemid vss} latchd vss
-mos Mdelaypd $pfet 1 0.15 1 {delaymid vdd} pd vdd
-mos Mrepp $pfet 2 0.15 1 {reptop delaymid} latchb vdd
-set rrep [res Rrep sky130_fd_pr__res_high_po_0p69 0.69 14.505 2 replica reptop]
-mos Mrepn $nfet 1 0.15 1 {replica vss} latchb vss
-mos Mrepnpd $nfet 0.42 0.15 1 {replica vss} pd vss
-mos Mdetp $pfet 1 0.15 1 {settled_n vdd} replica vdd
-mos Mdetn $nfet 0.5 0.15 1 {settled_n vss} replica vss
-mos Msetp $hvt 1 0.15 1 {latchd vdd} settled_n vdd
-mos Msetn $nfet 0.5 0.15 1 {latchd vss} settled_n vss
-
 set row_right $cursor
 
 # capacitors above the channel: C_s between the two C_cal, centred on the loop's switches,
-# the levels to their left and the replica over its resistor
+# the levels to their left
 set loop_mid [expr {([dict get $dump x1] + [dict get $dump x2]) / 2.0}]
-set rrep_mid [expr {([dict get $rrep x1] + [dict get $rrep x2]) / 2.0}]
 proc cap_width {size} {
     return [expr {$size + 1.86}]
 }
@@ -341,19 +362,27 @@ set caps [list \
     Ccalp 26 calp $cal_x \
     Cstorep 2 storep [expr {$loop_mid - 1.0 - [cap_width 2]}] \
     Cstoren 2 storen [expr {$loop_mid + 1.0}] \
-    Ccaln 26 caln [expr {$loop_mid + 3.0 + [cap_width 2]}] \
-    Crep 3.7 replica [expr {$rrep_mid - [cap_width 3.7] / 2.0}]]
+    Ccaln 26 caln [expr {$loop_mid + 3.0 + [cap_width 2]}]]
 
 # channel: one met3 track a net, the supplies outermost
 # Each differential pair runs on two neighbouring tracks between ground shields, so that both
 # halves see the same coupling; 3 fF more on one StrongARM output moved the trip point by 30 mV.
-set pairs {{ampn ampp} {decidep deciden} {xp xn} {bufferp buffern} {outp outn} {inp inn} {calp caln} {storep storen}}
-set nets [list vdd shield0]
+# The StrongARM and its timing nets come first, nearest the devices: the replica delay sets the
+# moment of firing, and tens of fF on these nets delay the decision past the end of latch.
+set pairs {{decidep deciden} {xp xn} {ampn ampp} {bufferp buffern} {outp outn} {inp inn} {calp caln} {storep storen}}
+set nets {shield0}
 set shields {shield0}
 foreach pair $pairs {
+    lappend nets {*}$pair
     set shield shield[llength $shields]
-    lappend nets {*}$pair $shield
+    lappend nets $shield
     lappend shields $shield
+    if {$pair eq {bufferp buffern}} {
+        lappend nets replica reptop settled_n latchd firemid lreset latchb delaymid
+        set shield shield[llength $shields]
+        lappend nets $shield
+        lappend shields $shield
+    }
 }
 foreach t $taps {
     set net [lindex $t 0]
@@ -366,16 +395,16 @@ foreach {inst size net x} $caps {
         lappend nets $net
     }
 }
-lappend nets vss
+lappend nets vdd vss
 
 set track_y [dict create]
 set y [expr {$row_top + 1.5}]
 foreach net $nets {
-    set width [expr {$net in {vdd vss} ? 1.2 : 0.4}]
+    set width [expr {$net in {vdd vss} ? 1.2 : 0.3}]
     set y [expr {$y + $width / 2.0}]
     dict set track_y $net $y
     dict set track_w $net $width
-    set y [expr {$y + $width / 2.0 + 0.6}]
+    set y [expr {$y + $width / 2.0 + 0.5}]
 }
 set channel_top $y
 
@@ -421,13 +450,20 @@ set span [dict create]
 foreach t $taps {
     lassign $t net x y
     set ty [dict get $track_y $net]
-    rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ty
+    rect m2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] $ty
     via2 $x $ty
     dict lappend span $net $x
 }
 foreach t $cap_taps {
     lassign $t net x
     dict lappend span $net $x
+}
+foreach p $plates {
+    lassign $p net x1 x2 y
+    set ty [dict get $track_y $net]
+    rect m4 $x1 $y $x2 [expr {$ty + 0.17}]
+    via3 [expr {($x1 + $x2) / 2.0}] $ty
+    dict lappend span $net [expr {($x1 + $x2) / 2.0}]
 }
 
 # Both halves of a pair span the same length.
@@ -452,7 +488,7 @@ foreach shield $shields {
             set x2 [expr {max($x2, [tcl::mathfunc::max {*}[dict get $span $net]])}]
         }
     }
-    rect m3 [expr {$shield_x - 0.4}] [expr {$y - 0.2}] [expr {$x2 + 0.4}] [expr {$y + 0.2}]
+    rect m3 [expr {$shield_x - 0.4}] [expr {$y - 0.15}] [expr {$x2 + 0.4}] [expr {$y + 0.15}]
     via2 $x $y
     via2 $x [dict get $track_y vss]
     rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [dict get $track_y vss]
