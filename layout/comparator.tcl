@@ -151,20 +151,46 @@ proc tap {net x y} {
 
 # row of devices
 set cursor 0.0
-set gap 1.4
 set row_top 0.0
+set last_kind ""
+set last_gate_right 0
 
-proc advance {cell} {
-    global cursor gap row_top
-    set cursor [expr {[dict get $cell x2] + $gap}]
+# Left edge of the next device. Separate n-wells need 1.27 um; a gate brought out into the
+# gap needs 0.8 um, and two gates facing each other 1.5 um.
+proc next_x {kind gate_left} {
+    global cursor last_kind last_gate_right
+    if {$last_kind eq ""} {
+        return $cursor
+    }
+    if {$kind eq "p" && $last_kind eq "p"} {
+        set gap 1.4
+    } elseif {$kind ne $last_kind} {
+        set gap 1.0
+    } else {
+        set gap 0.7
+    }
+    if {$gate_left && $last_gate_right} {
+        set gap [expr {max($gap, 1.5)}]
+    } elseif {$gate_left || $last_gate_right} {
+        set gap [expr {max($gap, 0.8)}]
+    }
+    return [expr {$cursor + $gap}]
+}
+
+proc advance {cell kind gate_right} {
+    global cursor row_top last_kind last_gate_right
+    set cursor [dict get $cell x2]
     set row_top [expr {max($row_top, [dict get $cell y2])}]
+    set last_kind $kind
+    set last_gate_right $gate_right
 }
 
 # MOSFET: stripes lists the nets of the diffusion stripes from left to right.
 proc mos {inst generator w l nf stripes gate body {mirror 0}} {
     global cursor
     set params [list w $w l $l nf $nf guard 1 topc 0 botc 1 viagl 0 viagr 100 viagt 0 viagb 0]
-    set cell [place $inst $generator $params [expr {$cursor + 0.9}] 0.0 $mirror]
+    set kind [expr {[string match *pfet* $generator] ? "p" : "n"}]
+    set cell [place $inst $generator $params [next_x $kind [expr {!$mirror}]] 0.0 $mirror]
     if {$mirror} {
         set stripes [lreverse $stripes]
     }
@@ -199,10 +225,7 @@ proc mos {inst generator w l nf stripes gate body {mirror 0}} {
     lassign [ring_side $cell] x1 y1 x2 y2
     tap $body [expr {($x1 + $x2) / 2.0}] [expr {$y2 - 0.4}]
 
-    advance $cell
-    if {$mirror} {
-        set cursor [expr {$cursor + 0.9}]
-    }
+    advance $cell $kind $mirror
     return $cell
 }
 
@@ -210,7 +233,7 @@ proc mos {inst generator w l nf stripes gate body {mirror 0}} {
 proc res {inst generator w l nx a b} {
     global cursor
     set params [list w $w l $l nx $nx snake 1 guard 1 viagl 0 viagr 100 viagt 0 viagb 0]
-    set cell [place $inst $generator $params $cursor 0.0]
+    set cell [place $inst $generator $params [next_x n 0] 0.0]
     set heads [layer_rects $cell xpolycontact]
     foreach r [list [lindex $heads 0] [lindex $heads end]] net [list $a $b] {
         lassign $r x1 y1 x2 y2
@@ -222,7 +245,7 @@ proc res {inst generator w l nx a b} {
     }
     lassign [ring_side $cell] x1 y1 x2 y2
     tap vss [expr {($x1 + $x2) / 2.0}] [expr {$y2 - 0.4}]
-    advance $cell
+    advance $cell n 0
     return $cell
 }
 
@@ -231,7 +254,7 @@ proc res {inst generator w l nx a b} {
 set plates {}
 proc mim {inst size net tie} {
     global cursor plates
-    set cell [place $inst sky130_fd_pr__cap_mim_m3_1 [list w $size l $size] [expr {$cursor + 0.6}] 0.0]
+    set cell [place $inst sky130_fd_pr__cap_mim_m3_1 [list w $size l $size] [expr {$cursor + 1.2}] 0.0]
     set x1 [dict get $cell x1]
     set y1 [dict get $cell y1]
     set sx [expr {$x1 - 0.6}]
@@ -243,7 +266,7 @@ proc mim {inst size net tie} {
     rect m1 $rx1 [expr {$sy - 0.15}] $sx [expr {$sy + 0.15}]
     lassign [lindex [layer_rects $cell mimcapcontact] 0] mx1 my1 mx2 my2
     lappend plates [list $net [expr {$mx1 + 0.2}] [expr {min($mx1 + 1.2, $mx2)}] [expr {$my2 - 0.5}]]
-    advance $cell
+    advance $cell c 0
     return $cell
 }
 
@@ -273,6 +296,8 @@ mos Mtail2 $lvt 4 1 4 {tail vdda tail vdda tail} pbias vdda 1
 mos Mauxtailn $lvt 3.2 1 2 {auxsn vdda auxsn} pbias vdda 1
 
 # preamplifier: loads, auxiliary pair ABBA around the input pair ABBA ABBA
+res Rdeg sky130_fd_pr__res_high_po_0p35 0.35 10.94 4 auxsn auxsp
+mos Mshort $nfet 4 0.15 1 {inp inn} cal vss
 res Rloadp sky130_fd_pr__res_high_po_0p69 0.69 14.505 2 vss ampn
 mos Mauxp1 $lvt 1 1 1 {ampn auxsp} calp auxsp
 mos Mauxn1 $lvt 1 1 1 {ampp auxsn} caln auxsn
@@ -287,29 +312,27 @@ mos Minp4 $lvt 7 0.5 1 {ampn tail} inp tail 1
 mos Mauxn2 $lvt 1 1 1 {ampp auxsn} caln auxsn 1
 mos Mauxp2 $lvt 1 1 1 {ampn auxsp} calp auxsp 1
 res Rloadn sky130_fd_pr__res_high_po_0p69 0.69 14.505 2 vss ampp
-res Rdeg sky130_fd_pr__res_high_po_0p35 0.35 10.94 4 auxsn auxsp
 mos Meq $nfet 0.6 0.15 1 {ampp ampn} latchb vss
-mos Mshort $nfet 4 0.15 1 {inp inn} cal vss
 
 # StrongARM latch with its mirrored buffers
 mos Mbuf2pn $nfet 1 0.15 1 {outp vss} bufferp vss
 mos Mbuf2p $hvt 2 0.15 1 {outp vdd} bufferp vdd
 mos Mbuf1pn $nfet 0.6 0.15 1 {bufferp vss} decidep vss
 mos Mbuf1p $pfet 0.6 0.15 1 {bufferp vdd} decidep vdd
-mos Mltail1 $pfet 6 0.15 1 {ltail vdd} lreset vdd
 mos Mresetxp $nfet 0.42 0.15 1 {xp vss} lreset vss
 mos Mresetop $nfet 0.42 0.15 1 {decidep vss} lreset vss
 mos Mkeepp $nfet 2 0.15 1 {decidep vss} deciden vss
 mos Mcrossp $pfet 3 0.15 1 {decidep xp} deciden vdd
+mos Mltail1 $pfet 6 0.15 1 {ltail vdd} lreset vdd
 mos Mlatp1 $lvt 2 0.35 1 {xp ltail} ampn vdd
 mos Mlatn1 $lvt 2 0.35 1 {xn ltail} ampp vdd
 mos Mlatn2 $lvt 2 0.35 1 {xn ltail} ampp vdd 1
 mos Mlatp2 $lvt 2 0.35 1 {xp ltail} ampn vdd 1
+mos Mltail2 $pfet 6 0.15 1 {ltail vdd} lreset vdd 1
 mos Mcrossn $pfet 3 0.15 1 {deciden xn} decidep vdd 1
 mos Mkeepn $nfet 2 0.15 1 {deciden vss} decidep vss 1
 mos Mreseton $nfet 0.42 0.15 1 {deciden vss} lreset vss 1
 mos Mresetxn $nfet 0.42 0.15 1 {xn vss} lreset vss 1
-mos Mltail2 $pfet 6 0.15 1 {ltail vdd} lreset vdd 1
 mos Mbuf1n $pfet 0.6 0.15 1 {buffern vdd} deciden vdd 1
 mos Mbuf1nn $nfet 0.6 0.15 1 {buffern vss} deciden vss 1
 mos Mbuf2n $hvt 2 0.15 1 {outn vdd} buffern vdd 1
@@ -369,24 +392,23 @@ set caps [list \
 # halves see the same coupling; 3 fF more on one StrongARM output moved the trip point by 30 mV.
 # The StrongARM and its timing nets come first, nearest the devices: the replica delay sets the
 # moment of firing, and tens of fF on these nets delay the decision past the end of latch.
-set pairs {{decidep deciden} {xp xn} {ampn ampp} {bufferp buffern} {outp outn} {inp inn} {calp caln} {storep storen}}
+set groups {
+    {decidep deciden} {xp xn} {ltail lreset} {bufferp buffern}
+    {latchb} {ampn ampp} {outp outn} {inp inn} {calp caln} {storep storen}
+}
+set pairs [lmap group $groups {expr {[llength $group] == 2 ? $group : [continue]}}]
 set nets {shield0}
 set shields {shield0}
-foreach pair $pairs {
-    lappend nets {*}$pair
+foreach group $groups {
+    lappend nets {*}$group
     set shield shield[llength $shields]
     lappend nets $shield
     lappend shields $shield
-    if {$pair eq {bufferp buffern}} {
-        lappend nets replica reptop settled_n latchd firemid lreset latchb delaymid
-        set shield shield[llength $shields]
-        lappend nets $shield
-        lappend shields $shield
-    }
 }
+set beside {replica decidep settled_n deciden latchd shield1 reptop xp firemid xn delaymid shield2}
 foreach t $taps {
     set net [lindex $t 0]
-    if {$net ni $nets && $net ni {vdd vss}} {
+    if {$net ni $nets && $net ni {vdd vss} && ![dict exists $beside $net]} {
         lappend nets $net
     }
 }
@@ -407,6 +429,13 @@ foreach net $nets {
     set y [expr {$y + $width / 2.0 + 0.5}]
 }
 set channel_top $y
+
+# The replica delay nets stay within the timing devices, right of the latch, so they share the
+# lowest tracks with the latch's own nets instead of climbing past them.
+dict for {net level} $beside {
+    dict set track_y $net [dict get $track_y $level]
+    dict set track_w $net 0.3
+}
 
 # capacitor row
 set cap_y [expr {$channel_top + 2.0}]
@@ -446,11 +475,21 @@ foreach {inst size net cap_x} $caps {
 }
 
 # verticals and vias onto the tracks
+# The lower net of a pair runs its verticals on up to its partner's track, so that both halves
+# carry the same length of met2; 0.8 um on each of seven verticals was 0.5 fF on a StrongARM node.
+set reach [dict create]
+foreach pair $pairs {
+    set top [tcl::mathfunc::max [dict get $track_y [lindex $pair 0]] [dict get $track_y [lindex $pair 1]]]
+    foreach net $pair {
+        dict set reach $net [expr {$top + 0.2}]
+    }
+}
 set span [dict create]
 foreach t $taps {
     lassign $t net x y
     set ty [dict get $track_y $net]
-    rect m2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] $ty
+    set end [expr {[dict exists $reach $net] ? [dict get $reach $net] : $ty}]
+    rect m2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] [expr {max($ty, $end)}]
     via2 $x $ty
     dict lappend span $net $x
 }
@@ -478,6 +517,7 @@ foreach pair $pairs {
 }
 
 # Shields reach the ground track on met2 left of the devices.
+set drawn {}
 set shield_x [expr {-1.0 - 0.6 * [llength $shields]}]
 set x [expr {-1.0}]
 foreach shield $shields {
@@ -489,6 +529,7 @@ foreach shield $shields {
         }
     }
     rect m3 [expr {$shield_x - 0.4}] [expr {$y - 0.15}] [expr {$x2 + 0.4}] [expr {$y + 0.15}]
+    lappend drawn [list $shield [expr {$shield_x - 0.4}] [expr {$x2 + 0.4}] $y]
     via2 $x $y
     via2 $x [dict get $track_y vss]
     rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [dict get $track_y vss]
@@ -504,6 +545,13 @@ dict for {net xs} $span {
     set x1 [expr {min([tcl::mathfunc::min {*}$xs], [tcl::mathfunc::max {*}$xs] - 1.0) - 0.4}]
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.4}]
     set y [dict get $track_y $net]
+    foreach other $drawn {
+        lassign $other name ox1 ox2 oy
+        if {abs($oy - $y) < 0.01 && $x1 < $ox2 + 0.5 && $ox1 < $x2 + 0.5} {
+            error "tracks of $net ($x1 $x2) and $name ($ox1 $ox2) overlap"
+        }
+    }
+    lappend drawn [list $net $x1 $x2 $y]
     set w [dict get $track_w $net]
     rect m3 $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
     box values [grid $x1]um [grid [expr {$y - 0.15}]]um [grid [expr {$x1 + 0.3}]]um [grid [expr {$y + 0.15}]]um
