@@ -422,11 +422,11 @@ lappend nets vdd vss
 set track_y [dict create]
 set y [expr {$row_top + 1.5}]
 foreach net $nets {
-    set width [expr {$net in {vdd vss} ? 1.2 : 0.3}]
+    set width [expr {$net in {vdd vss} ? 1.2 : 0.34}]
     set y [expr {$y + $width / 2.0}]
     dict set track_y $net $y
     dict set track_w $net $width
-    set y [expr {$y + $width / 2.0 + 0.5}]
+    set y [expr {$y + $width / 2.0 + 0.46}]
 }
 set channel_top $y
 
@@ -434,7 +434,7 @@ set channel_top $y
 # lowest tracks with the latch's own nets instead of climbing past them.
 dict for {net level} $beside {
     dict set track_y $net [dict get $track_y $level]
-    dict set track_w $net 0.3
+    dict set track_w $net 0.34
 }
 
 # capacitor row
@@ -528,7 +528,7 @@ foreach shield $shields {
             set x2 [expr {max($x2, [tcl::mathfunc::max {*}[dict get $span $net]])}]
         }
     }
-    rect m3 [expr {$shield_x - 0.4}] [expr {$y - 0.15}] [expr {$x2 + 0.4}] [expr {$y + 0.15}]
+    rect m3 [expr {$shield_x - 0.4}] [expr {$y - 0.17}] [expr {$x2 + 0.4}] [expr {$y + 0.17}]
     lappend drawn [list $shield [expr {$shield_x - 0.4}] [expr {$x2 + 0.4}] $y]
     via2 $x $y
     via2 $x [dict get $track_y vss]
