@@ -392,18 +392,24 @@ set caps [list \
 # halves see the same coupling; 3 fF more on one StrongARM output moved the trip point by 30 mV.
 # The StrongARM and its timing nets come first, nearest the devices: the replica delay sets the
 # moment of firing, and tens of fF on these nets delay the decision past the end of latch.
-set groups {
-    {decidep deciden} {xp xn} {ltail lreset} {bufferp buffern}
-    {latchb} {ampn ampp} {outp outn} {inp inn} {calp caln} {storep storen}
+# Shields go only where the halves of a pair must see the same neighbours; elsewhere an empty
+# level keeps nets apart, because a shield along a long track costs more than it saves.
+set stack {
+    shield {decidep deciden} shield {xp xn} shield {ampn ampp} shield
+    {ltail} gap {lreset} gap {latchb} gap {bufferp buffern} gap {outp outn} gap
+    {inp inn} shield {calp caln} shield {storep storen} shield
 }
-set pairs [lmap group $groups {expr {[llength $group] == 2 ? $group : [continue]}}]
-set nets {shield0}
-set shields {shield0}
-foreach group $groups {
+set pairs [lmap group $stack {expr {[llength $group] == 2 ? $group : [continue]}}]
+set nets {}
+set shields {}
+foreach group $stack {
+    if {$group eq "shield"} {
+        set group shield[llength $shields]
+        lappend shields $group
+    } elseif {$group eq "gap"} {
+        set group gap[llength $nets]
+    }
     lappend nets {*}$group
-    set shield shield[llength $shields]
-    lappend nets $shield
-    lappend shields $shield
 }
 set beside {replica decidep settled_n deciden latchd shield1 reptop xp firemid xn delaymid shield2}
 foreach t $taps {
@@ -423,6 +429,10 @@ set track_y [dict create]
 set y [expr {$row_top + 1.5}]
 foreach net $nets {
     set width [expr {$net in {vdd vss} ? 1.2 : 0.34}]
+    if {[string match gap* $net]} {
+        set y [expr {$y + 0.34}]
+        continue
+    }
     set y [expr {$y + $width / 2.0}]
     dict set track_y $net $y
     dict set track_w $net $width
@@ -524,7 +534,7 @@ foreach shield $shields {
     set y [dict get $track_y $shield]
     set x2 -1e9
     foreach net $nets {
-        if {abs([dict get $track_y $net] - $y) < 1.5 && [dict exists $span $net]} {
+        if {[dict exists $track_y $net] && abs([dict get $track_y $net] - $y) < 1.5 && [dict exists $span $net]} {
             set x2 [expr {max($x2, [tcl::mathfunc::max {*}[dict get $span $net]])}]
         }
     }
