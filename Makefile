@@ -11,9 +11,9 @@ KIT_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/synth/sequencer.spice
 
-.PHONY: all netlists synth cosim check-rtl test signoff ci pending clean block
+.PHONY: all netlists synth cosim layout layout-png check-rtl test signoff ci pending clean block
 
-all: netlists synth cosim
+all: netlists synth cosim layout
 
 netlists: $(NETLISTS)
 
@@ -39,6 +39,19 @@ cosim: build/sim/sequencer.vvp
 build/sim/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build/sim
 	iverilog -g2012 -o $@ $<
+
+# the drawn comparator; the device cells that Magic generates stay in build/layout/cells
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< > build/layout/magic.log 2>&1 \
+		|| { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no GDS"; exit 1; }
+
+layout-png: build/layout/comparator.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py
 
 check-rtl:
 	@mkdir -p build/sim
