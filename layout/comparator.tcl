@@ -81,7 +81,7 @@ proc bounds {found} {
 
 # Places a generated cell with its left edge at x and its top at y.
 # Returns the offset and the mirror flag that map the cell's own coordinates into the top cell.
-proc place {inst generator params x y {mirror 0}} {
+proc place {inst generator params x y {mirror 0} {flip 0}} {
     box values 0 0 0 0
     magic::gencell sky130::$generator $inst {*}$params
     select cell $inst
@@ -93,6 +93,9 @@ proc place {inst generator params x y {mirror 0}} {
     if {$mirror} {
         sideways
     }
+    if {$flip} {
+        upsidedown
+    }
     lassign [box values] bx1 by1 bx2 by2
     set dx [grid [expr {$x - $bx1}]]
     set dy [grid [expr {$y - $by2}]]
@@ -100,9 +103,8 @@ proc place {inst generator params x y {mirror 0}} {
     if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
     lassign [box values] bx1 by1 bx2 by2
     select clear
-    # top = mirror ? (bx1 + cx2 - xc) : (bx1 - cx1 + xc)
     return [dict create found $found x1 $bx1 y1 $by1 x2 $bx2 y2 $by2 \
-        cx1 $cx1 cx2 $cx2 cy1 $cy1 mirror $mirror]
+        cx1 $cx1 cx2 $cx2 cy1 $cy1 cy2 $cy2 mirror $mirror flip $flip]
 }
 
 proc tx {cell x} {
@@ -113,6 +115,9 @@ proc tx {cell x} {
 }
 
 proc ty {cell y} {
+    if {[dict get $cell flip]} {
+        return [expr {[dict get $cell y1] + [dict get $cell cy2] - $y}]
+    }
     return [expr {[dict get $cell y1] - [dict get $cell cy1] + $y}]
 }
 
@@ -125,7 +130,8 @@ proc layer_rects {cell layer} {
     foreach r [dict get [dict get $cell found] $layer] {
         lassign $r a b c d
         set xa [tx $cell $a]; set xb [tx $cell $c]
-        lappend out [list [expr {min($xa, $xb)}] [ty $cell $b] [expr {max($xa, $xb)}] [ty $cell $d]]
+        set ya [ty $cell $b]; set yb [ty $cell $d]
+        lappend out [list [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]]
     }
     return [lsort -real -index 0 $out]
 }
@@ -185,10 +191,11 @@ proc advance {cell kind gate_right} {
     set last_gate_right $gate_right
 }
 
-# MOSFET: stripes lists the nets of the diffusion stripes from left to right.
+# MOSFET: stripes lists the nets of the diffusion stripes from left to right. Gate contacts
+# are on top, so that no terminal climbs past its own device.
 proc mos {inst generator w l nf stripes gate body {mirror 0}} {
     global cursor
-    set params [list w $w l $l nf $nf guard 1 topc 0 botc 1 viagl 0 viagr 100 viagt 0 viagb 0]
+    set params [list w $w l $l nf $nf guard 1 topc 1 botc 0 viagl 0 viagr 100 viagt 0 viagb 0]
     set kind [expr {[string match *pfet* $generator] ? "p" : "n"}]
     set cell [place $inst $generator $params [next_x $kind [expr {!$mirror}]] 0.0 $mirror]
     if {$mirror} {
@@ -203,10 +210,10 @@ proc mos {inst generator w l nf stripes gate body {mirror 0}} {
     }
     foreach r $contacts net $stripes {
         lassign $r x1 y1 x2 y2
-        tap $net [expr {($x1 + $x2) / 2.0}] [expr {$y2 - 0.1}]
+        tap $net [expr {($x1 + $x2) / 2.0}] [expr {$y2 - 0.3}]
     }
 
-    # gate, brought out beside the device
+    # gate, on top and brought out beside the device
     set pads [layer_rects $cell polycont]
     set py1 [lindex $pads 0 1]
     set py2 [lindex $pads 0 3]
@@ -229,16 +236,16 @@ proc mos {inst generator w l nf stripes gate body {mirror 0}} {
     return $cell
 }
 
-# Poly resistor, drawn as a snake with both heads at the bottom.
+# Poly resistor, drawn as a snake and turned upside down to bring both heads to the top.
 proc res {inst generator w l nx a b} {
     global cursor
     set params [list w $w l $l nx $nx snake 1 guard 1 viagl 0 viagr 100 viagt 0 viagb 0]
-    set cell [place $inst $generator $params [next_x n 0] 0.0]
+    set cell [place $inst $generator $params [next_x n 0] 0.0 0 1]
     set heads [layer_rects $cell xpolycontact]
     foreach r [list [lindex $heads 0] [lindex $heads end]] net [list $a $b] {
         lassign $r x1 y1 x2 y2
         set x [expr {($x1 + $x2) / 2.0}]
-        set y [expr {$y1 + 0.45}]
+        set y [expr {$y2 - 0.45}]
         rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
         rect m1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
         tap $net $x $y
