@@ -191,11 +191,10 @@ proc advance {cell kind gate_right} {
     set last_gate_right $gate_right
 }
 
-# MOSFET: stripes lists the nets of the diffusion stripes from left to right. Gate contacts
-# are on top, so that no terminal climbs past its own device.
+# MOSFET: stripes lists the nets of the diffusion stripes from left to right.
 proc mos {inst generator w l nf stripes gate body {mirror 0}} {
     global cursor
-    set params [list w $w l $l nf $nf guard 1 topc 1 botc 0 viagl 0 viagr 100 viagt 0 viagb 0]
+    set params [list w $w l $l nf $nf guard 1 topc 0 botc 1 viagl 0 viagr 100 viagt 0 viagb 0]
     set kind [expr {[string match *pfet* $generator] ? "p" : "n"}]
     set cell [place $inst $generator $params [next_x $kind [expr {!$mirror}]] 0.0 $mirror]
     if {$mirror} {
@@ -210,10 +209,10 @@ proc mos {inst generator w l nf stripes gate body {mirror 0}} {
     }
     foreach r $contacts net $stripes {
         lassign $r x1 y1 x2 y2
-        tap $net [expr {($x1 + $x2) / 2.0}] [expr {$y2 - 0.3}]
+        tap $net [expr {($x1 + $x2) / 2.0}] [expr {$y2 - 0.1}]
     }
 
-    # gate, on top and brought out beside the device
+    # gate, brought out beside the device
     set pads [layer_rects $cell polycont]
     set py1 [lindex $pads 0 1]
     set py2 [lindex $pads 0 3]
@@ -236,11 +235,11 @@ proc mos {inst generator w l nf stripes gate body {mirror 0}} {
     return $cell
 }
 
-# Poly resistor, drawn as a snake and turned upside down to bring both heads to the top.
-proc res {inst generator w l nx a b} {
+# Poly resistor, drawn as a snake and turned upside down so that both heads face the channel.
+proc res {inst generator w l nx a b {mirror 0}} {
     global cursor
     set params [list w $w l $l nx $nx snake 1 guard 1 viagl 0 viagr 100 viagt 0 viagb 0]
-    set cell [place $inst $generator $params [next_x n 0] 0.0 0 1]
+    set cell [place $inst $generator $params [next_x n 0] 0.0 $mirror 1]
     set heads [layer_rects $cell xpolycontact]
     foreach r [list [lindex $heads 0] [lindex $heads end]] net [list $a $b] {
         lassign $r x1 y1 x2 y2
@@ -318,7 +317,7 @@ mos Minn4 $lvt 7 0.5 1 {ampp tail} inn tail 1
 mos Minp4 $lvt 7 0.5 1 {ampn tail} inp tail 1
 mos Mauxn2 $lvt 1 1 1 {ampp auxsn} caln auxsn 1
 mos Mauxp2 $lvt 1 1 1 {ampn auxsp} calp auxsp 1
-res Rloadn sky130_fd_pr__res_high_po_0p69 0.69 14.505 2 vss ampp
+res Rloadn sky130_fd_pr__res_high_po_0p69 0.69 14.505 2 ampp vss 1
 mos Meq $nfet 0.6 0.15 1 {ampp ampn} latchb vss
 
 # StrongARM latch with its mirrored buffers
@@ -404,7 +403,7 @@ set caps [list \
 set stack {
     shield {decidep deciden} shield {xp xn} shield {ampn ampp} shield
     {ltail} gap {lreset} gap {latchb} gap {bufferp buffern} gap {outp outn} gap
-    {inp inn} shield {calp caln} shield {storep storen} shield
+    {inp inn} gap shield {calp caln} shield {storep storen} shield
 }
 set pairs [lmap group $stack {expr {[llength $group] == 2 ? $group : [continue]}}]
 set nets {}
