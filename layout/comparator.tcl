@@ -487,7 +487,6 @@ foreach {inst size net cap_x} $caps {
     rect m4 $x1 [expr {$ty - 0.17}] $x2 [expr {$oy + $m1y + 0.5}]
     via3 $xc $ty
     lappend cap_taps [list $net $xc]
-    puts "$inst [format %.2f $bx1] [format %.2f $bx2]"
 }
 
 # verticals and vias onto the tracks
