@@ -394,12 +394,11 @@ set caps [list \
     Ccaln 26 caln [expr {$loop_mid + 3.0 + [cap_width 2]}]]
 
 # channel: one met3 track a net, the supplies outermost
-# Each differential pair runs on two neighbouring tracks between ground shields, so that both
-# halves see the same coupling; 3 fF more on one StrongARM output moved the trip point by 30 mV.
-# The StrongARM and its timing nets come first, nearest the devices: the replica delay sets the
-# moment of firing, and tens of fF on these nets delay the decision past the end of latch.
-# Shields go only where the halves of a pair must see the same neighbours; elsewhere an empty
-# level keeps nets apart, because a shield along a long track costs more than it saves.
+# The StrongARM and its timing nets sit nearest the devices, because tens of fF on them delay
+# the decision past the end of latch. Each pair runs on neighbouring tracks between equal
+# neighbours (3 fF more on one StrongARM output moved the trip point by 30 mV). Shields go only
+# beside the pairs, and an empty level separates single nets, since a shield along a long
+# track adds more capacitance than it saves.
 set stack {
     shield {decidep deciden} shield {xp xn} shield {ampn ampp} shield
     {ltail} gap {lreset} gap {latchb} gap {bufferp buffern} gap {outp outn} gap
