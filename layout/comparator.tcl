@@ -183,6 +183,13 @@ proc next_x {kind gate_left} {
     return [expr {$cursor + $gap}]
 }
 
+# Extra room between blocks, so that the gate verticals at a block's edge do not load one
+# half of the next block's pair more than the other.
+proc space {width} {
+    global cursor
+    set cursor [expr {$cursor + $width}]
+}
+
 proc advance {cell kind gate_right} {
     global cursor row_top last_kind last_gate_right
     set cursor [dict get $cell x2]
@@ -307,42 +314,55 @@ mos Mshort $nfet 4 0.15 1 {inp inn} cal vss
 res Rloadp sky130_fd_pr__res_high_po_0p69 0.69 14.505 2 vss ampn
 mos Mauxp1 $lvt 1 1 1 {ampn auxsp} calp auxsp
 mos Mauxn1 $lvt 1 1 1 {ampp auxsn} caln auxsn
-mos Minp1 $lvt 7 0.5 1 {ampn tail} inp tail
-mos Minn1 $lvt 7 0.5 1 {ampp tail} inn tail
-mos Minn2 $lvt 7 0.5 1 {ampp tail} inn tail
-mos Minp2 $lvt 7 0.5 1 {ampn tail} inp tail
-mos Minp3 $lvt 7 0.5 1 {ampn tail} inp tail 1
-mos Minn3 $lvt 7 0.5 1 {ampp tail} inn tail 1
-mos Minn4 $lvt 7 0.5 1 {ampp tail} inn tail 1
-mos Minp4 $lvt 7 0.5 1 {ampn tail} inp tail 1
+mos Minp1 $lvt 3.5 0.5 2 {tail ampn tail} inp tail
+mos Minn1 $lvt 3.5 0.5 2 {tail ampp tail} inn tail
+mos Minn2 $lvt 3.5 0.5 2 {tail ampp tail} inn tail
+mos Minp2 $lvt 3.5 0.5 2 {tail ampn tail} inp tail
+mos Minp3 $lvt 3.5 0.5 2 {tail ampn tail} inp tail 1
+mos Minn3 $lvt 3.5 0.5 2 {tail ampp tail} inn tail 1
+mos Minn4 $lvt 3.5 0.5 2 {tail ampp tail} inn tail 1
+mos Minp4 $lvt 3.5 0.5 2 {tail ampn tail} inp tail 1
 mos Mauxn2 $lvt 1 1 1 {ampp auxsn} caln auxsn 1
 mos Mauxp2 $lvt 1 1 1 {ampn auxsp} calp auxsp 1
 res Rloadn sky130_fd_pr__res_high_po_0p69 0.69 14.505 2 ampp vss 1
-mos Meq $nfet 0.6 0.15 1 {ampp ampn} latchb vss
 
-# StrongARM latch with its mirrored buffers
-mos Mbuf2pn $nfet 1 0.15 1 {outp vss} bufferp vss
-mos Mbuf2p $hvt 2 0.15 1 {outp vdd} bufferp vdd
-mos Mbuf1pn $nfet 0.6 0.15 1 {bufferp vss} decidep vss
-mos Mbuf1p $pfet 0.6 0.15 1 {bufferp vdd} decidep vdd
-mos Mresetxp $nfet 0.42 0.15 1 {xp vss} lreset vss
-mos Mresetop $nfet 0.42 0.15 1 {decidep vss} lreset vss
-mos Mkeepp $nfet 2 0.15 1 {decidep vss} deciden vss
-mos Mcrossp $pfet 3 0.15 1 {decidep xp} deciden vdd
+# StrongARM input pair beside the preamplifier, then the equalizer
+# The pair sits next to the preamplifier because ampp and ampn carry the preamplifier's time
+# constant, which sets the fire delay.
 mos Mltail1 $pfet 6 0.15 1 {ltail vdd} lreset vdd
 mos Mlatp1 $lvt 2 0.35 1 {xp ltail} ampn vdd
 mos Mlatn1 $lvt 2 0.35 1 {xn ltail} ampp vdd
 mos Mlatn2 $lvt 2 0.35 1 {xn ltail} ampp vdd 1
 mos Mlatp2 $lvt 2 0.35 1 {xp ltail} ampn vdd 1
 mos Mltail2 $pfet 6 0.15 1 {ltail vdd} lreset vdd 1
+mos Meq $nfet 0.6 0.15 1 {ampp ampn} latchb vss
+
+# regeneration, mirrored about the cross pair
+space 2.0
+mos Mresetxp $nfet 0.42 0.15 1 {xp vss} lreset vss
+mos Mresetop $nfet 0.42 0.15 1 {decidep vss} lreset vss
+mos Mkeepp $nfet 2 0.15 1 {decidep vss} deciden vss
+mos Mcrossp $pfet 3 0.15 1 {decidep xp} deciden vdd
 mos Mcrossn $pfet 3 0.15 1 {deciden xn} decidep vdd 1
 mos Mkeepn $nfet 2 0.15 1 {deciden vss} decidep vss 1
 mos Mreseton $nfet 0.42 0.15 1 {deciden vss} lreset vss 1
 mos Mresetxn $nfet 0.42 0.15 1 {xn vss} lreset vss 1
-mos Mbuf1n $pfet 0.6 0.15 1 {buffern vdd} deciden vdd 1
-mos Mbuf1nn $nfet 0.6 0.15 1 {buffern vss} deciden vss 1
+
+space 2.0
+
+# output buffers, mirrored, first stages outside
+# Both StrongARM tracks then cover the whole buffer block, so every buffer vertical crosses
+# both of them.
+mos Mbuf1p $pfet 0.6 0.15 1 {bufferp vdd} decidep vdd
+mos Mbuf1pn $nfet 0.6 0.15 1 {bufferp vss} decidep vss
+mos Mbuf2pn $nfet 1 0.15 1 {outp vss} bufferp vss
+mos Mbuf2p $hvt 2 0.15 1 {outp vdd} bufferp vdd
 mos Mbuf2n $hvt 2 0.15 1 {outn vdd} buffern vdd 1
 mos Mbuf2nn $nfet 1 0.15 1 {outn vss} buffern vss 1
+mos Mbuf1nn $nfet 0.6 0.15 1 {buffern vss} deciden vss 1
+mos Mbuf1n $pfet 0.6 0.15 1 {buffern vdd} deciden vdd 1
+
+space 2.0
 
 # latch timing: inverter, fire gate and replica delay
 mos Minvp $pfet 2 0.15 1 {latchb vdd} latch vdd
@@ -394,17 +414,19 @@ set caps [list \
     Ccaln 26 caln [expr {$loop_mid + 3.0 + [cap_width 2]}]]
 
 # channel: one met3 track a net, the supplies outermost
-# The StrongARM and its timing nets sit nearest the devices, because tens of fF on them delay
-# the decision past the end of latch. Each pair runs on neighbouring tracks between equal
-# neighbours (3 fF more on one StrongARM output moved the trip point by 30 mV). Shields go only
-# beside the pairs, and an empty level separates single nets, since a shield along a long
-# track adds more capacitance than it saves.
+# Each pair runs between shields, so that both halves see the same neighbours (3 fF more on
+# one StrongARM output moved the trip point by 30 mV). The fast pairs have a shield between
+# their halves too, because they swing apart and their mutual capacitance counts twice. The preamplifier outputs lie lowest, since their load sets the fire
+# delay. Nets of the regeneration, the buffers and the replica share those levels further
+# right, where the preamplifier's tracks have ended.
 set stack {
-    shield {decidep deciden} shield {xp xn} shield {ampn ampp} shield
-    {ltail} gap {lreset} gap {latchb} gap {bufferp buffern} gap {outp outn} gap
+    shield gap {ampn ampp} gap shield gap {xp xn} gap shield
+    {ltail} gap {lreset} gap {latchb} gap {outp outn} gap
     {inp inn} gap shield {calp caln} shield {storep storen} shield
 }
+set split {ampn xp}
 set pairs [lmap group $stack {expr {[llength $group] == 2 ? $group : [continue]}}]
+lappend pairs {decidep deciden} {bufferp buffern}
 set nets {}
 set shields {}
 foreach group $stack {
@@ -413,10 +435,17 @@ foreach group $stack {
         lappend shields $group
     } elseif {$group eq "gap"} {
         set group gap[llength $nets]
+    } elseif {[lindex $group 0] in $split} {
+        set shield shield[llength $shields]
+        lappend shields $shield
+        set group [list [lindex $group 0] gap[llength $nets] $shield gap[expr {[llength $nets] + 1}] [lindex $group 1]]
     }
     lappend nets {*}$group
 }
-set beside {replica decidep settled_n deciden latchd shield1 reptop xp firemid xn delaymid shield2}
+set beside {
+    decidep ampn deciden ampp bufferp xp buffern xn
+    replica ampn settled_n ampp reptop xp firemid xn latchd ltail delaymid lreset
+}
 foreach t $taps {
     set net [lindex $t 0]
     if {$net ni $nets && $net ni {vdd vss} && ![dict exists $beside $net]} {
@@ -445,8 +474,6 @@ foreach net $nets {
 }
 set channel_top $y
 
-# The replica delay nets stay within the timing devices, right of the latch, so they share the
-# lowest tracks with the latch's own nets instead of climbing past them.
 dict for {net level} $beside {
     dict set track_y $net [dict get $track_y $level]
     dict set track_w $net 0.34
@@ -537,8 +564,8 @@ set x [expr {-1.0}]
 foreach shield $shields {
     set y [dict get $track_y $shield]
     set x2 -1e9
-    foreach net $nets {
-        if {[dict exists $track_y $net] && abs([dict get $track_y $net] - $y) < 1.5 && [dict exists $span $net]} {
+    foreach net [dict keys $track_y] {
+        if {abs([dict get $track_y $net] - $y) < 1.5 && [dict exists $span $net]} {
             set x2 [expr {max($x2, [tcl::mathfunc::max {*}[dict get $span $net]])}]
         }
     }
