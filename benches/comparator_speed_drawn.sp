@@ -88,7 +88,7 @@ xload vddother vss clk pdl rst_n outp outn tswl trkl b5l b4l b3l b2l b1l b0l lat
 tran 10p 158n 0 20p
 
 let half = vecmax(v(latch))/2
-let onset = 0.9*vecmax(v(latch))
+let onset = 0.75*vecmax(v(latch))
 
 * decision time from latch to the buffered output, fire delay included
 meas tran input_1mv find v(top) at=39n
@@ -100,11 +100,14 @@ meas tran t_neg_10mv trig v(latch) val=$&half rise=4 targ v(outn) val=$&half ris
 meas tran t_after_reset trig v(latch) val=$&half rise=5 targ v(outp) val=$&half rise=3
 
 * +10 mV decision: the equalizer opens when latchb falls. The StrongARM fires
-* when lreset has fallen by a tenth, where its tail starts to conduct and kicks the preamplifier.
+* when lreset has fallen by a quarter, where its tail conducts and kicks the preamplifier.
+* A tenth is too little, since the rising edge of latch alone dips lreset by about that much
+* through the fire gate.
+* Edges are found from the start of their own decision, because lreset can dip at power-up.
 let t_open = 1
 let t_fire = 1
-meas tran t_open when v(xdut.latchb)=$&half fall=3
-meas tran t_fire when v(xdut.lreset)=$&onset fall=3
+meas tran t_open when v(xdut.latchb)=$&half fall=1 from=80n
+meas tran t_fire when v(xdut.lreset)=$&onset fall=1 from=80n
 meas tran amp_open find v(amp) at=$&t_open
 meas tran amp_fire find v(amp) at=$&t_fire
 meas tran amp_final find v(amp) at=83.9n
@@ -117,7 +120,7 @@ meas tran t90 when v(amp)=$&level90 rise=1 from=$&t_open
 
 * StrongARM left over when the decision after a 0.5 ns reset fires
 let t_fire5 = 1
-meas tran t_fire5 when v(xdut.lreset)=$&onset fall=5
+meas tran t_fire5 when v(xdut.lreset)=$&onset fall=1 from=103n
 meas tran reset_decidep find v(xdut.decidep) at=$&t_fire5
 meas tran reset_deciden find v(xdut.deciden) at=$&t_fire5
 meas tran reset_xp find v(xdut.xp) at=$&t_fire5
@@ -142,7 +145,7 @@ let t_short_10mv = 1
 meas tran t_short_100mv when top_size=100m fall=1 from=150n
 meas tran t_short_10mv when top_size=10m fall=1 from=150n
 meas tran t_settled when top_size=1.8m fall=1 from=150n
-meas tran t_open6 when v(xdut.latchb)=$&half fall=6
+meas tran t_open6 when v(xdut.latchb)=$&half fall=1 from=152n
 meas tran residue_at_open find v(top) at=$&t_open6
 
 meas tran idd avg i(vvdd) from=30n to=39n

@@ -308,79 +308,76 @@ mos Mbias $lvt 4 1 2 {pbias vdda pbias} pbias vdda
 mos Mtail2 $lvt 4 1 4 {tail vdda tail vdda tail} pbias vdda 1
 mos Mauxtailn $lvt 3.2 1 2 {auxsn vdda auxsn} pbias vdda 1
 
-# preamplifier: loads, auxiliary pair ABBA around the input pair ABBA ABBA
-res Rdeg sky130_fd_pr__res_high_po_0p35 0.35 10.94 4 auxsn auxsp
+# preamplifier: loads, auxiliary pair ABBA around the input pair ABBA
 mos Mshort $nfet 4 0.15 1 {inp inn} cal vss
+res Rdeg sky130_fd_pr__res_high_po_0p35 0.35 10.94 4 auxsn auxsp
 res Rloadp sky130_fd_pr__res_high_po_0p69 0.69 14.505 2 vss ampn
 mos Mauxp1 $lvt 1 1 1 {ampn auxsp} calp auxsp
 mos Mauxn1 $lvt 1 1 1 {ampp auxsn} caln auxsn
-mos Minp1 $lvt 3.5 0.5 2 {tail ampn tail} inp tail
-mos Minn1 $lvt 3.5 0.5 2 {tail ampp tail} inn tail
-mos Minn2 $lvt 3.5 0.5 2 {tail ampp tail} inn tail
-mos Minp2 $lvt 3.5 0.5 2 {tail ampn tail} inp tail
-mos Minp3 $lvt 3.5 0.5 2 {tail ampn tail} inp tail 1
-mos Minn3 $lvt 3.5 0.5 2 {tail ampp tail} inn tail 1
-mos Minn4 $lvt 3.5 0.5 2 {tail ampp tail} inn tail 1
-mos Minp4 $lvt 3.5 0.5 2 {tail ampn tail} inp tail 1
+mos Minp1 $lvt 3.5 0.5 4 {tail ampn tail ampn tail} inp tail
+mos Minn1 $lvt 3.5 0.5 4 {tail ampp tail ampp tail} inn tail
+mos Minn2 $lvt 3.5 0.5 4 {tail ampp tail ampp tail} inn tail 1
+mos Minp2 $lvt 3.5 0.5 4 {tail ampn tail ampn tail} inp tail 1
 mos Mauxn2 $lvt 1 1 1 {ampp auxsn} caln auxsn 1
 mos Mauxp2 $lvt 1 1 1 {ampn auxsp} calp auxsp 1
 res Rloadn sky130_fd_pr__res_high_po_0p69 0.69 14.505 2 ampp vss 1
 
-# StrongARM input pair beside the preamplifier, then the equalizer
+# StrongARM input pair beside the preamplifier around the equalizer, then its tail
 # The pair sits next to the preamplifier because ampp and ampn carry the preamplifier's time
 # constant, which sets the fire delay.
-mos Mltail1 $pfet 6 0.15 1 {ltail vdd} lreset vdd
 mos Mlatp1 $lvt 2 0.35 1 {xp ltail} ampn vdd
 mos Mlatn1 $lvt 2 0.35 1 {xn ltail} ampp vdd
+mos Meq1 $nfet 0.42 0.15 1 {ampp ampn} latchb vss
+mos Meq2 $nfet 0.42 0.15 1 {ampn ampp} latchb vss 1
 mos Mlatn2 $lvt 2 0.35 1 {xn ltail} ampp vdd 1
 mos Mlatp2 $lvt 2 0.35 1 {xp ltail} ampn vdd 1
-mos Mltail2 $pfet 6 0.15 1 {ltail vdd} lreset vdd 1
-mos Meq $nfet 0.6 0.15 1 {ampp ampn} latchb vss
+mos Mltail1 $pfet 8 0.15 1 {ltail vdd} lreset vdd 1
+mos Mltail2 $pfet 8 0.15 1 {ltail vdd} lreset vdd
 
 # regeneration, mirrored about the cross pair
 space 2.0
-mos Mresetxp $nfet 0.42 0.15 1 {xp vss} lreset vss
-mos Mresetop $nfet 0.42 0.15 1 {decidep vss} lreset vss
-mos Mkeepp $nfet 2 0.15 1 {decidep vss} deciden vss
-mos Mcrossp $pfet 3 0.15 1 {decidep xp} deciden vdd
-mos Mcrossn $pfet 3 0.15 1 {deciden xn} decidep vdd 1
-mos Mkeepn $nfet 2 0.15 1 {deciden vss} decidep vss 1
-mos Mreseton $nfet 0.42 0.15 1 {deciden vss} lreset vss 1
-mos Mresetxn $nfet 0.42 0.15 1 {xn vss} lreset vss 1
+mos Mresetxp $nfet 0.84 0.15 1 {xp vss} lreset vss
+mos Mresetop $nfet 0.84 0.15 1 {decidep vss} lreset vss
+mos Mkeepp $nlvt 3 0.15 1 {decidep vss} deciden vss
+mos Mcrossp $lvt 4 0.35 1 {decidep xp} deciden vdd
+mos Mcrossn $lvt 4 0.35 1 {deciden xn} decidep vdd 1
+mos Mkeepn $nlvt 3 0.15 1 {deciden vss} decidep vss 1
+mos Mreseton $nfet 0.84 0.15 1 {deciden vss} lreset vss 1
+mos Mresetxn $nfet 0.84 0.15 1 {xn vss} lreset vss 1
 
-space 2.0
+space 4.0
 
 # output buffers, mirrored, first stages outside
 # Both StrongARM tracks then cover the whole buffer block, so every buffer vertical crosses
 # both of them.
 mos Mbuf1p $pfet 0.6 0.15 1 {bufferp vdd} decidep vdd
-mos Mbuf1pn $nfet 0.6 0.15 1 {bufferp vss} decidep vss
+mos Mbuf1pn $nfet 1 0.15 1 {bufferp vss} decidep vss
 mos Mbuf2pn $nfet 1 0.15 1 {outp vss} bufferp vss
-mos Mbuf2p $hvt 2 0.15 1 {outp vdd} bufferp vdd
-mos Mbuf2n $hvt 2 0.15 1 {outn vdd} buffern vdd 1
+mos Mbuf2p $hvt 3 0.15 1 {outp vdd} bufferp vdd
+mos Mbuf2n $hvt 3 0.15 1 {outn vdd} buffern vdd 1
 mos Mbuf2nn $nfet 1 0.15 1 {outn vss} buffern vss 1
-mos Mbuf1nn $nfet 0.6 0.15 1 {buffern vss} deciden vss 1
+mos Mbuf1nn $nfet 1 0.15 1 {buffern vss} deciden vss 1
 mos Mbuf1n $pfet 0.6 0.15 1 {buffern vdd} deciden vdd 1
 
-space 2.0
+space 4.0
 
 # latch timing: inverter, fire gate and replica delay
 mos Minvp $pfet 2 0.15 1 {latchb vdd} latch vdd
-mos Minvn $nfet 1 0.15 1 {latchb vss} latch vss
-mos Mfirepa $pfet 1 0.15 1 {lreset vdd} latch vdd
+mos Minvn $nfet 2 0.15 1 {latchb vss} latch vss
+mos Mfirepa $pfet 2 0.15 1 {lreset vdd} latch vdd
 mos Mfirepb $pfet 1 0.15 1 {lreset vdd} latchd vdd
-mos Mfirena $nfet 2 0.15 1 {lreset firemid} latch vss
-mos Mfirenb $nfet 2 0.15 1 {firemid vss} latchd vss
-mos Mdelaypd $pfet 1 0.15 1 {delaymid vdd} pd vdd
-mos Mrepp $pfet 2 0.15 1 {reptop delaymid} latchb vdd
+mos Mfirena $nfet 4 0.15 1 {lreset firemid} latch vss
+mos Mfirenb $nfet 4 0.15 1 {firemid vss} latchd vss
+mos Mdelaypd $pfet 2 0.15 1 {delaymid vdd} pd vdd
+mos Mrepp $pfet 4 0.15 1 {reptop delaymid} latchb vdd
 set rrep [res Rrep sky130_fd_pr__res_high_po_0p69 0.69 14.505 2 replica reptop]
-mim Crep 3.7 replica $rrep
-mos Mrepn $nfet 1 0.15 1 {replica vss} latchb vss
+mim Crep 4.6 replica $rrep
+mos Mrepn $nfet 2 0.15 1 {replica vss} latchb vss
 mos Mrepnpd $nfet 0.42 0.15 1 {replica vss} pd vss
-mos Mdetp $pfet 1 0.15 1 {settled_n vdd} replica vdd
-mos Mdetn $nfet 0.5 0.15 1 {settled_n vss} replica vss
-mos Msetp $hvt 1 0.15 1 {latchd vdd} settled_n vdd
-mos Msetn $nfet 0.5 0.15 1 {latchd vss} settled_n vss
+mos Mdetp $pfet 2 0.15 1 {settled_n vdd} replica vdd
+mos Mdetn $nfet 2 0.15 1 {settled_n vss} replica vss
+mos Msetp $hvt 3 0.15 1 {latchd vdd} settled_n vdd
+mos Msetn $nfet 1 0.15 1 {latchd vss} settled_n vss
 
 # offset loop, mirrored about the dump and lift switches
 mos Mclearp $nfet 0.42 0.15 1 {calp vcmt} clr vss

@@ -47,32 +47,36 @@ T {degeneration sets V_cal gain near 0.09} -80 -1110 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_high_po.sym} -280 -940 0 0 {name=Rloadp W=0.69 L=30 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 20 -940 0 0 {name=Rloadn W=0.69 L=30 model=res_high_po spiceprefix=X mult=1}
 T {about 15 kohm, output common mode near 0.45 V} 100 -950 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -780 0 0 {name=Meq L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -780 0 0 {name=Meq L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -780 0 0 {name=Mshort L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Meq drawn as two 0.42 um halves turned opposite ways, so latchb kicks ampp and ampn alike} -300 -830 0 0 0.35 0.35 {}
 T {input short, 0.13 to 0.19 ns with the DAC top plates, so 310 mV falls under 1.8 mV within 1 ns} 80 -790 0 0 0.35 0.35 {}
 T {StrongARM latch} 700 -1550 0 0 0.6 0.6 {}
-C {sky130_fd_pr/pfet_01v8.sym} 850 -1400 0 0 {name=Mltail L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 850 -1400 0 0 {name=Mltail L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -1240 0 0 {name=Mlatp L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -1240 0 0 {name=Mlatn L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {WL = 1.4 um2, about 13 mV sigma} 1080 -1250 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -1080 0 0 {name=Mcrossp L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -1080 0 0 {name=Mcrossn L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -920 0 0 {name=Mkeepp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -920 0 0 {name=Mkeepn L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -760 0 0 {name=Mresetop L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -760 0 0 {name=Mreseton L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -600 0 0 {name=Mresetxp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -600 0 0 {name=Mresetxn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {resets 0.84: the StrongARM empties its drawn nodes within a 0.5 ns reset} 1080 -610 0 0 0.35 0.35 {}
+T {W = 16: the tail charges the x nodes through about 16 fF of drawn wiring each} 930 -1410 0 0 0.35 0.35 {}
+T {cross pair lvt, P 4 / 0.35 and N 3: a standard pfet is barely on at 1.62 V and -10 C, and each node carries about 19 fF of drawn wiring} 1080 -930 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -1080 0 0 {name=Mcrossp L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -1080 0 0 {name=Mcrossn L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -920 0 0 {name=Mkeepp L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -920 0 0 {name=Mkeepn L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -760 0 0 {name=Mresetop L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -760 0 0 {name=Mreseton L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -600 0 0 {name=Mresetxp L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -600 0 0 {name=Mresetxn L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {Latch timing} 700 -450 0 0 0.6 0.6 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=Minvp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -160 0 0 {name=Minvn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -160 0 0 {name=Minvn L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {latchb holds the equalizer on while latch is low} 790 -310 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=Mdelaypd L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 700 460 0 0 {name=Mfirepa L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=Mdelaypd L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 460 0 0 {name=Mfirepa L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 460 0 0 {name=Mfirepb L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 700 620 0 0 {name=Mfirena L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 700 760 0 0 {name=Mfirenb L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {reset follows latch at once, only the start of evaluation waits} 790 610 0 0 0.35 0.35 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 620 0 0 {name=Mfirena L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 760 0 0 {name=Mfirenb L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {reset follows latch at once, only the start of evaluation waits; N 4 pulls about 30 fF of drawn lreset down in 0.1 ns} 790 610 0 0 0.35 0.35 {}
 T {Offset loop} 1900 -1550 0 0 0.6 0.6 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -1400 0 0 {name=Mdownp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 -1400 0 0 {name=Mdownn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -296,8 +300,8 @@ C {devices/lab_pin.sym} 1920 -130 0 1 {name=l222 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 -190 0 1 {name=l223 sig_type=std_logic lab=caln}
 C {devices/lab_pin.sym} 2220 -130 0 1 {name=l224 sig_type=std_logic lab=vss}
 
-T {standard-Vt header, so the replica cannot charge in power-down} 790 10 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 140 0 0 {name=Mrepp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {standard-Vt header, so the replica cannot charge in power-down; header and Mrepp wide, so their resistance adds little to Rrep at ss_cold} 790 10 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 140 0 0 {name=Mrepp L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 110 0 1 {name=l225 sig_type=std_logic lab=delaymid}
 C {devices/lab_pin.sym} 680 140 0 0 {name=l226 sig_type=std_logic lab=latchb}
 C {devices/lab_pin.sym} 720 170 0 1 {name=l227 sig_type=std_logic lab=reptop}
@@ -306,10 +310,10 @@ C {sky130_fd_pr/res_high_po.sym} 1180 140 0 0 {name=Rrep W=0.69 L=30 model=res_h
 C {devices/lab_pin.sym} 1180 110 0 1 {name=l229 sig_type=std_logic lab=reptop}
 C {devices/lab_pin.sym} 1180 170 0 1 {name=l230 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 1160 140 0 0 {name=l231 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 140 0 0 {name=Crep model=cap_mim_m3_1 W=3.7 L=3.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 140 0 0 {name=Crep model=cap_mim_m3_1 W=4.6 L=4.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 110 0 1 {name=l232 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 1320 170 0 1 {name=l233 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 280 0 0 {name=Mrepn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 280 0 0 {name=Mrepn L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 250 0 1 {name=l234 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 680 280 0 0 {name=l235 sig_type=std_logic lab=latchb}
 C {devices/lab_pin.sym} 720 310 0 1 {name=l236 sig_type=std_logic lab=vss}
@@ -320,40 +324,40 @@ C {devices/lab_pin.sym} 980 280 0 0 {name=l239 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1020 310 0 1 {name=l240 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 280 0 1 {name=l241 sig_type=std_logic lab=vss}
 T {replica of the preamplifier load: the same res_high_po as Rloadp into C_rep} 1400 130 0 0 0.35 0.35 {}
-T {C_rep: fire delay at least 2.3 latched preamplifier time constants at every corner} 1400 160 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 280 0 0 {name=Mdetp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {C_rep 4.6 with about 11 fF of drawn replica wiring: fire at least 2.3 preamplifier time constants after the equalizer opens, tightest at tt} 1400 160 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 280 0 0 {name=Mdetp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 250 0 1 {name=l242 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 280 0 0 {name=l243 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 1620 310 0 1 {name=l244 sig_type=std_logic lab=settled_n}
 C {devices/lab_pin.sym} 1620 280 0 1 {name=l245 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 420 0 0 {name=Mdetn L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 420 0 0 {name=Mdetn L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 390 0 1 {name=l246 sig_type=std_logic lab=settled_n}
 C {devices/lab_pin.sym} 1580 420 0 0 {name=l247 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 1620 450 0 1 {name=l248 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 420 0 1 {name=l249 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 280 0 0 {name=Msetp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 280 0 0 {name=Msetp L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 250 0 1 {name=l250 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1780 280 0 0 {name=l251 sig_type=std_logic lab=settled_n}
 C {devices/lab_pin.sym} 1820 310 0 1 {name=l252 sig_type=std_logic lab=latchd}
 C {devices/lab_pin.sym} 1820 280 0 1 {name=l253 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 420 0 0 {name=Msetn L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 420 0 0 {name=Msetn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 390 0 1 {name=l254 sig_type=std_logic lab=latchd}
 C {devices/lab_pin.sym} 1780 420 0 0 {name=l255 sig_type=std_logic lab=settled_n}
 C {devices/lab_pin.sym} 1820 450 0 1 {name=l256 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 420 0 1 {name=l257 sig_type=std_logic lab=vss}
-T {threshold near vdd/2, so the delay is about 0.7 R C at every supply} 1600 200 0 0 0.35 0.35 {}
+T {P 2 / N 2: threshold near vdd/2, so the delay is about 0.7 R C at every supply; the gates add little to R C at ss_cold} 1600 200 0 0 0.35 0.35 {}
 T {Output buffers} 1200 -760 0 0 0.6 0.6 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=Mbuf1p L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -630 0 1 {name=l258 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 -600 0 0 {name=l259 sig_type=std_logic lab=decidep}
 C {devices/lab_pin.sym} 1220 -570 0 1 {name=l260 sig_type=std_logic lab=bufferp}
 C {devices/lab_pin.sym} 1220 -600 0 1 {name=l261 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -460 0 0 {name=Mbuf1pn L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -460 0 0 {name=Mbuf1pn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -490 0 1 {name=l262 sig_type=std_logic lab=bufferp}
 C {devices/lab_pin.sym} 1180 -460 0 0 {name=l263 sig_type=std_logic lab=decidep}
 C {devices/lab_pin.sym} 1220 -430 0 1 {name=l264 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 -460 0 1 {name=l265 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1320 -600 0 0 {name=Mbuf2p L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1320 -600 0 0 {name=Mbuf2p L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1340 -630 0 1 {name=l266 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1300 -600 0 0 {name=l267 sig_type=std_logic lab=bufferp}
 C {devices/lab_pin.sym} 1340 -570 0 1 {name=l268 sig_type=std_logic lab=outp}
@@ -368,12 +372,12 @@ C {devices/lab_pin.sym} 1520 -630 0 1 {name=l274 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 -600 0 0 {name=l275 sig_type=std_logic lab=deciden}
 C {devices/lab_pin.sym} 1520 -570 0 1 {name=l276 sig_type=std_logic lab=buffern}
 C {devices/lab_pin.sym} 1520 -600 0 1 {name=l277 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -460 0 0 {name=Mbuf1nn L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -460 0 0 {name=Mbuf1nn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -490 0 1 {name=l278 sig_type=std_logic lab=buffern}
 C {devices/lab_pin.sym} 1480 -460 0 0 {name=l279 sig_type=std_logic lab=deciden}
 C {devices/lab_pin.sym} 1520 -430 0 1 {name=l280 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 -460 0 1 {name=l281 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1620 -600 0 0 {name=Mbuf2n L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1620 -600 0 0 {name=Mbuf2n L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1640 -630 0 1 {name=l282 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1600 -600 0 0 {name=l283 sig_type=std_logic lab=buffern}
 C {devices/lab_pin.sym} 1640 -570 0 1 {name=l284 sig_type=std_logic lab=outn}
@@ -385,6 +389,6 @@ C {devices/lab_pin.sym} 1640 -430 0 1 {name=l288 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1640 -460 0 1 {name=l289 sig_type=std_logic lab=vss}
 T {two equal inverters a side keep the StrongARM load symmetric and its polarity} 1200 -700 0 0 0.35 0.35 {}
 T {inside the cell only, the route to sar_logic is in its own schematic} 1780 -400 0 0 0.35 0.35 {}
-T {first stage 0.6 / 0.6, a light and equal load on each StrongARM node} 1200 -670 0 0 0.35 0.35 {}
-T {second stage P 2 / N 1 drives sar_logic inputs and the store switches, about 15 fF} 1200 -640 0 0 0.35 0.35 {}
+T {first stage P 0.6 / N 1: a light load on each StrongARM node, and a low threshold, so the rising node switches it early} 1200 -670 0 0 0.35 0.35 {}
+T {second stage P 3 / N 1 drives sar_logic inputs, the store switches and about 27 fF of drawn wiring} 1200 -640 0 0 0.35 0.35 {}
 T {hvt pull-ups: they hold off with vdd across them in power-down, where a standard pfet leaks about 3 nA/um at 70 C} 1200 -610 0 0 0.35 0.35 {}
