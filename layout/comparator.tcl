@@ -334,8 +334,14 @@ mos Mlatp2 $lvt 2 0.35 1 {xp ltail} ampn vdd 1
 mos Mltail1 $pfet 8 0.15 1 {ltail vdd} lreset vdd 1
 mos Mltail2 $pfet 8 0.15 1 {ltail vdd} lreset vdd
 
-# regeneration, mirrored about the cross pair
+# regeneration with its buffers, mirrored about the cross pair
+# One axis for the whole StrongARM keeps every kick from lreset and latch equal on both halves;
+# with the buffers in a block of their own, 0.1 fF of difference moved the trip point by 1 mV.
 space 2.0
+mos Mbuf2pn $nfet 1 0.15 1 {outp vss} bufferp vss
+mos Mbuf2p $hvt 3 0.15 1 {outp vdd} bufferp vdd
+mos Mbuf1pn $nfet 1 0.15 1 {bufferp vss} decidep vss
+mos Mbuf1p $pfet 0.6 0.15 1 {bufferp vdd} decidep vdd
 mos Mresetxp $nfet 0.84 0.15 1 {xp vss} lreset vss
 mos Mresetop $nfet 0.84 0.15 1 {decidep vss} lreset vss
 mos Mkeepp $nlvt 3 0.15 1 {decidep vss} deciden vss
@@ -344,20 +350,10 @@ mos Mcrossn $lvt 4 0.35 1 {deciden xn} decidep vdd 1
 mos Mkeepn $nlvt 3 0.15 1 {deciden vss} decidep vss 1
 mos Mreseton $nfet 0.84 0.15 1 {deciden vss} lreset vss 1
 mos Mresetxn $nfet 0.84 0.15 1 {xn vss} lreset vss 1
-
-space 4.0
-
-# output buffers, mirrored, first stages outside
-# Both StrongARM tracks then cover the whole buffer block, so every buffer vertical crosses
-# both of them.
-mos Mbuf1p $pfet 0.6 0.15 1 {bufferp vdd} decidep vdd
-mos Mbuf1pn $nfet 1 0.15 1 {bufferp vss} decidep vss
-mos Mbuf2pn $nfet 1 0.15 1 {outp vss} bufferp vss
-mos Mbuf2p $hvt 3 0.15 1 {outp vdd} bufferp vdd
+mos Mbuf1n $pfet 0.6 0.15 1 {buffern vdd} deciden vdd 1
+mos Mbuf1nn $nfet 1 0.15 1 {buffern vss} deciden vss 1
 mos Mbuf2n $hvt 3 0.15 1 {outn vdd} buffern vdd 1
 mos Mbuf2nn $nfet 1 0.15 1 {outn vss} buffern vss 1
-mos Mbuf1nn $nfet 1 0.15 1 {buffern vss} deciden vss 1
-mos Mbuf1n $pfet 0.6 0.15 1 {buffern vdd} deciden vdd 1
 
 space 4.0
 
@@ -418,12 +414,12 @@ set caps [list \
 # right, where the preamplifier's tracks have ended.
 set stack {
     shield gap {ampn ampp} gap shield gap {xp xn} gap shield
-    {ltail} gap {lreset} gap {latchb} gap {outp outn} gap
+    gap {bufferp buffern} gap shield {ltail} gap {lreset} gap {latchb} gap {outp outn} gap
     {inp inn} gap shield {calp caln} shield {storep storen} shield
 }
-set split {ampn xp}
+set split {ampn xp bufferp}
 set pairs [lmap group $stack {expr {[llength $group] == 2 ? $group : [continue]}}]
-lappend pairs {decidep deciden} {bufferp buffern}
+lappend pairs {decidep deciden}
 set nets {}
 set shields {}
 foreach group $stack {
@@ -440,7 +436,7 @@ foreach group $stack {
     lappend nets {*}$group
 }
 set beside {
-    decidep ampn deciden ampp bufferp xp buffern xn
+    decidep ampn deciden ampp
     replica ampn settled_n ampp reptop xp firemid xn latchd ltail delaymid lreset
 }
 foreach t $taps {
