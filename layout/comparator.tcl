@@ -331,16 +331,16 @@ mos Meq1 $nfet 0.42 0.15 1 {ampp ampn} latchb vss
 mos Meq2 $nfet 0.42 0.15 1 {ampn ampp} latchb vss 1
 mos Mlatn2 $lvt 2 0.35 1 {xn ltail} ampp vdd 1
 mos Mlatp2 $lvt 2 0.35 1 {xp ltail} ampn vdd 1
-mos Mltail1 $pfet 8 0.15 1 {ltail vdd} lreset vdd 1
-mos Mltail2 $pfet 8 0.15 1 {ltail vdd} lreset vdd
+mos Mltail1 $pfet 6 0.15 1 {ltail vdd} lreset vdd 1
+mos Mltail2 $pfet 6 0.15 1 {ltail vdd} lreset vdd
 
 # regeneration with its buffers, mirrored about the cross pair
 # One axis for the whole StrongARM keeps every kick from lreset and latch equal on both halves;
 # with the buffers in a block of their own, 0.1 fF of difference moved the trip point by 1 mV.
 space 2.0
 mos Mbuf2pn $nfet 1 0.15 1 {outp vss} bufferp vss
-mos Mbuf2p $hvt 3 0.15 1 {outp vdd} bufferp vdd
-mos Mbuf1pn $nfet 1 0.15 1 {bufferp vss} decidep vss
+mos Mbuf2p $hvt 4 0.15 1 {outp vdd} bufferp vdd
+mos Mbuf1pn $nfet 1.5 0.15 1 {bufferp vss} decidep vss
 mos Mbuf1p $pfet 0.6 0.15 1 {bufferp vdd} decidep vdd
 mos Mresetxp $nfet 0.84 0.15 1 {xp vss} lreset vss
 mos Mresetop $nfet 0.84 0.15 1 {decidep vss} lreset vss
@@ -351,8 +351,8 @@ mos Mkeepn $nlvt 3 0.15 1 {deciden vss} decidep vss 1
 mos Mreseton $nfet 0.84 0.15 1 {deciden vss} lreset vss 1
 mos Mresetxn $nfet 0.84 0.15 1 {xn vss} lreset vss 1
 mos Mbuf1n $pfet 0.6 0.15 1 {buffern vdd} deciden vdd 1
-mos Mbuf1nn $nfet 1 0.15 1 {buffern vss} deciden vss 1
-mos Mbuf2n $hvt 3 0.15 1 {outn vdd} buffern vdd 1
+mos Mbuf1nn $nfet 1.5 0.15 1 {buffern vss} deciden vss 1
+mos Mbuf2n $hvt 4 0.15 1 {outn vdd} buffern vdd 1
 mos Mbuf2nn $nfet 1 0.15 1 {outn vss} buffern vss 1
 
 space 4.0

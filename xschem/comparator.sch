@@ -52,12 +52,12 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 -780 0 0 {name=Mshort L=0.15 W=4 nf=1 mult=1 ad
 T {Meq drawn as two 0.42 um halves turned opposite ways, so latchb kicks ampp and ampn alike} -300 -830 0 0 0.35 0.35 {}
 T {input short, 0.13 to 0.19 ns with the DAC top plates, so 310 mV falls under 1.8 mV within 1 ns} 80 -790 0 0 0.35 0.35 {}
 T {StrongARM latch} 700 -1550 0 0 0.6 0.6 {}
-C {sky130_fd_pr/pfet_01v8.sym} 850 -1400 0 0 {name=Mltail L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 850 -1400 0 0 {name=Mltail L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -1240 0 0 {name=Mlatp L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -1240 0 0 {name=Mlatn L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {WL = 1.4 um2, about 13 mV sigma} 1080 -1250 0 0 0.35 0.35 {}
 T {resets 0.84: the StrongARM empties its drawn nodes within a 0.5 ns reset} 1080 -610 0 0 0.35 0.35 {}
-T {W = 16: the tail charges the x nodes through about 16 fF of drawn wiring each} 930 -1410 0 0 0.35 0.35 {}
+T {W = 12 at most: in power-down it leaks through the input pair and the resets, about 0.8 nA/um at 70 C} 930 -1410 0 0 0.35 0.35 {}
 T {cross pair lvt, P 4 / 0.35 and N 3: a standard pfet is barely on at 1.62 V and -10 C, and each node carries about 19 fF of drawn wiring} 1080 -930 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -1080 0 0 {name=Mcrossp L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -1080 0 0 {name=Mcrossn L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -352,12 +352,12 @@ C {devices/lab_pin.sym} 1220 -630 0 1 {name=l258 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 -600 0 0 {name=l259 sig_type=std_logic lab=decidep}
 C {devices/lab_pin.sym} 1220 -570 0 1 {name=l260 sig_type=std_logic lab=bufferp}
 C {devices/lab_pin.sym} 1220 -600 0 1 {name=l261 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -460 0 0 {name=Mbuf1pn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -460 0 0 {name=Mbuf1pn L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -490 0 1 {name=l262 sig_type=std_logic lab=bufferp}
 C {devices/lab_pin.sym} 1180 -460 0 0 {name=l263 sig_type=std_logic lab=decidep}
 C {devices/lab_pin.sym} 1220 -430 0 1 {name=l264 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 -460 0 1 {name=l265 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1320 -600 0 0 {name=Mbuf2p L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1320 -600 0 0 {name=Mbuf2p L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1340 -630 0 1 {name=l266 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1300 -600 0 0 {name=l267 sig_type=std_logic lab=bufferp}
 C {devices/lab_pin.sym} 1340 -570 0 1 {name=l268 sig_type=std_logic lab=outp}
@@ -372,12 +372,12 @@ C {devices/lab_pin.sym} 1520 -630 0 1 {name=l274 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 -600 0 0 {name=l275 sig_type=std_logic lab=deciden}
 C {devices/lab_pin.sym} 1520 -570 0 1 {name=l276 sig_type=std_logic lab=buffern}
 C {devices/lab_pin.sym} 1520 -600 0 1 {name=l277 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -460 0 0 {name=Mbuf1nn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -460 0 0 {name=Mbuf1nn L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -490 0 1 {name=l278 sig_type=std_logic lab=buffern}
 C {devices/lab_pin.sym} 1480 -460 0 0 {name=l279 sig_type=std_logic lab=deciden}
 C {devices/lab_pin.sym} 1520 -430 0 1 {name=l280 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 -460 0 1 {name=l281 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1620 -600 0 0 {name=Mbuf2n L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1620 -600 0 0 {name=Mbuf2n L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1640 -630 0 1 {name=l282 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1600 -600 0 0 {name=l283 sig_type=std_logic lab=buffern}
 C {devices/lab_pin.sym} 1640 -570 0 1 {name=l284 sig_type=std_logic lab=outn}
@@ -389,6 +389,6 @@ C {devices/lab_pin.sym} 1640 -430 0 1 {name=l288 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1640 -460 0 1 {name=l289 sig_type=std_logic lab=vss}
 T {two equal inverters a side keep the StrongARM load symmetric and its polarity} 1200 -700 0 0 0.35 0.35 {}
 T {inside the cell only, the route to sar_logic is in its own schematic} 1780 -400 0 0 0.35 0.35 {}
-T {first stage P 0.6 / N 1: a light load on each StrongARM node, and a low threshold, so the rising node switches it early} 1200 -670 0 0 0.35 0.35 {}
-T {second stage P 3 / N 1 drives sar_logic inputs, the store switches and about 27 fF of drawn wiring} 1200 -640 0 0 0.35 0.35 {}
+T {first stage P 0.6 / N 1.5: a light load on each StrongARM node, and a low threshold, so the rising node switches it early} 1200 -670 0 0 0.35 0.35 {}
+T {second stage P 4 / N 1 drives sar_logic inputs, the store switches and about 27 fF of drawn wiring} 1200 -640 0 0 0.35 0.35 {}
 T {hvt pull-ups: they hold off with vdd across them in power-down, where a standard pfet leaks about 3 nA/um at 70 C} 1200 -610 0 0 0.35 0.35 {}
