@@ -11,7 +11,7 @@ KIT_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/synth/sequencer.spice
 
-.PHONY: all netlists synth cosim layout layout-png check-rtl test signoff ci pending clean block
+.PHONY: all netlists synth cosim layout extracted layout-png check-rtl test signoff ci pending clean block
 
 all: netlists synth cosim layout
 
@@ -49,6 +49,13 @@ build/layout/comparator.gds: layout/comparator.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< > build/layout/magic.log 2>&1 \
 		|| { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no GDS"; exit 1; }
+
+# the drawn comparator's netlist with wiring capacitance, for benches/comparator_speed_drawn.sp
+extracted: build/extracted/comparator.spice
+
+build/extracted/comparator.spice: build/layout/comparator.gds build/xschem/comparator.spice signoff/comparator.toml
+	signoff extract signoff/comparator.toml comparator > build/layout/extract.log 2>&1 || { tail -20 build/layout/extract.log; exit 1; }
+	@test -s $@ || { echo "signoff wrote no extracted netlist"; exit 1; }
 
 layout-png: build/layout/comparator.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py

@@ -1,5 +1,6 @@
 * comparator as drawn: fire delay, decision time, preamplifier settling and the input short
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
+* the drawn netlist comes from make extracted
 .include build/extracted/comparator.spice
 .include build/xschem/cdac.spice
 .include build/xschem/sar_logic.spice
