@@ -420,3 +420,70 @@ showed the same decision coming out right: with the 100 ps maximum step the
 regeneration, about 100 ps long at ff_hot, was resolved the wrong way. A 50 ps
 maximum step (7.2 min of CPU at ff_hot) and trtol=1 with 100 ps (8.7 min) both
 give 1 LSB there, and the whole-core decks now use 50 ps.
+
+Snake resistors extracted short
+-------------------------------
+
+LVS measured 44.23 um of res_high_po where four legs of 12 um were drawn,
+because the bends and heads count differently from the drawn legs. Each
+snake's leg length is now set from its extracted value.
+
+Adjacent MIMs and narrow tracks failed DRC
+------------------------------------------
+
+MIMs 1 um apart put one top plate within 1.34 um of the neighbour's bottom
+plate (capm.11, 13 errors), and via2 pads of 0.34 um on 0.3 um tracks left
+0.23 um notches (met3.2, 48 in Magic and 24 in KLayout). MIMs are now 2 um
+apart and tracks are as wide as their via pads.
+
+First extraction never fired
+----------------------------
+
+The replica node of the fire delay carried 41 fF of drawn wiring (the
+replica capacitor sat in the capacitor row at the end of a long met4 strap),
+so the fire delay grew to about 2.7 ns and no decision was made inside the
+latch window. The replica capacitor now sits in the device row and the timing
+nets take the lowest tracks.
+
+Drawn outputs unbalanced
+------------------------
+
+decidep carried 19.8 fF and deciden 20.5 fF in the first drawing, because the
+upper track of a pair has longer met2 verticals, and outp won every decision
+of the trip ramp. The lower net's verticals now run up to its partner's
+height, and shields stand on both sides of each pair. Shields that stopped
+short of nets sharing a track level left 0.7 fF of imbalance on decide, and
+buffers placed off the StrongARM's axis gave a 3.7 mV trip point. Both are
+fixed, and the trip point is 0.75 mV at tt and 1.25 mV at ff_hot on the
+extracted netlist, against 0.25 mV on the schematic, from coupling
+differences of under 0.1 fF between lreset and latch and the decide, x and
+ampn nets.
+
+Drawn wiring slowed the comparator
+----------------------------------
+
+The extracted comparator decided a 1 mV input in 5.0 ns at ss_cold in the
+first drawing, against 2.25 ns on the schematic, with 21 fF on each decide
+node and 42 fF on each preamplifier output. The second drawing and larger
+cross-coupled, keeper, reset, buffer and fire-chain devices bring it to
+3.02 ns, and the replica capacitor grew to 4.6 x 4.6 um to keep the
+preamplifier settled at fire. Resets of 0.42 um could not empty about 30 fF
+of drawn node in 0.5 ns and are now 0.84 um. The slow corners remain too
+slow, see ``signoff/pending``.
+
+Fire measured at a dip of lreset
+--------------------------------
+
+The rising edge of latch dips lreset by about 0.22 V through the larger fire
+gate, which passed the 90 % threshold of the speed bench and read a fire
+delay of 5 ps. Fire is now taken where lreset has fallen by a quarter, and
+every edge is found from the start of its own decision.
+
+C_s cannot shrink below the kit's smallest MIM
+----------------------------------------------
+
+A store capacitor of 1.5 x 1.5 um brought the loop step to about 0.58 mV at
+the ADC input in a schematic run and the cold-start offset of one ss_hot
+sample from 3.76 to 1.99 mV, but Magic's MIM generator draws nothing smaller
+than 2 x 2 um, so LVS refused it. C_s stays 2 x 2 um and the step stays too
+large (row loop_step).
