@@ -15,7 +15,12 @@ SEQUENCER := build/synth/sequencer.spice
 
 all: netlists synth cosim standby-nodes layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/xschem/comparator_lvs.spice
+
+# the comparator less its estimated wire loads, which the drawn layout replaces, for LVS
+build/xschem/comparator_lvs.spice: build/xschem/comparator.spice
+	grep -v -i '^Cwire' $< > $@
+	@! grep -q -i '^C' $@ || { echo "ideal capacitors left in $@"; rm -f $@; exit 1; }
 
 # xschem runs one at a time: several started together can exit with no netlist
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc

@@ -392,3 +392,37 @@ T {inside the cell only, the route to sar_logic is in its own schematic} 1780 -4
 T {first stage P 0.6 / N 1.5: a light load on each StrongARM node, and a low threshold, so the rising node switches it early} 1200 -670 0 0 0.35 0.35 {}
 T {second stage P 4 / N 1 drives sar_logic inputs, the store switches and about 27 fF of drawn wiring} 1200 -640 0 0 0.35 0.35 {}
 T {hvt pull-ups: they hold off with vdd across them in power-down, where a standard pfet leaks about 3 nA/um at 70 C} 1200 -610 0 0 0.35 0.35 {}
+C {devices/capa.sym} 6300 -1240 0 0 {name=Cwireap m=1 value=2f}
+C {devices/capa.sym} 6400 -1240 0 0 {name=Cwirean m=1 value=2f}
+C {devices/capa.sym} 7300 -1080 0 0 {name=Cwireop m=1 value=1f}
+C {devices/capa.sym} 7400 -1080 0 0 {name=Cwireon m=1 value=1f}
+C {devices/capa.sym} 8420 -800 0 0 {name=Cwiresp m=1 value=0.5f}
+C {devices/capa.sym} 8520 -800 0 0 {name=Cwiresn m=1 value=0.5f}
+C {devices/lab_pin.sym} 6300 -1270 0 1 {name=l73 sig_type=std_logic lab=ampp}
+C {devices/lab_pin.sym} 6300 -1210 0 1 {name=l74 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 6400 -1270 0 1 {name=l75 sig_type=std_logic lab=ampn}
+C {devices/lab_pin.sym} 6400 -1210 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 7300 -1110 0 1 {name=l121 sig_type=std_logic lab=decidep}
+C {devices/lab_pin.sym} 7300 -1050 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 7400 -1110 0 1 {name=l123 sig_type=std_logic lab=deciden}
+C {devices/lab_pin.sym} 7400 -1050 0 1 {name=l124 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 8420 -830 0 1 {name=l193 sig_type=std_logic lab=storep}
+C {devices/lab_pin.sym} 8420 -770 0 1 {name=l194 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 8520 -830 0 1 {name=l195 sig_type=std_logic lab=storen}
+C {devices/lab_pin.sym} 8520 -770 0 1 {name=l196 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 7800 -600 0 0 {name=Cwirebp m=1 value=0.5f}
+C {devices/lab_pin.sym} 7800 -630 0 1 {name=l290 sig_type=std_logic lab=bufferp}
+C {devices/lab_pin.sym} 7800 -570 0 1 {name=l291 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 7900 -600 0 0 {name=Cwirebn m=1 value=0.5f}
+C {devices/lab_pin.sym} 7900 -630 0 1 {name=l292 sig_type=std_logic lab=buffern}
+C {devices/lab_pin.sym} 7900 -570 0 1 {name=l293 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 7800 -460 0 0 {name=Cwireoutp m=1 value=1f}
+C {devices/lab_pin.sym} 7800 -490 0 1 {name=l294 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 7800 -430 0 1 {name=l295 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 7900 -460 0 0 {name=Cwireoutn m=1 value=1f}
+C {devices/lab_pin.sym} 7900 -490 0 1 {name=l296 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 7900 -430 0 1 {name=l297 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 7400 280 0 0 {name=Cwirerep m=1 value=1f}
+C {devices/lab_pin.sym} 7400 250 0 1 {name=l298 sig_type=std_logic lab=replica}
+C {devices/lab_pin.sym} 7400 310 0 1 {name=l299 sig_type=std_logic lab=vss}
+T {estimated wire loads of a compact drawing; the extracted layout replaces them, and LVS compares the layout with this netlist less the Cwire capacitors} 6260 -1400 0 0 0.35 0.35 {}
