@@ -68,19 +68,21 @@ says plainly that none does yet; open cases are also rows of
      - Twice full scale for 100 conversions leaves the preamp saturated at the
        short, so the loop walks to the end of its range while ready is high.
      - ready high with untrusted codes
-     - No step on conversions that give code 0 or 63, and the equalization of
-       finding 4.
-     - sar_logic block bench (no share on codes 0 and 63). The offset bench
-       case at twice full scale is not run yet.
+     - First fixed by taking no step on codes 0 and 63, which case 20
+       replaced: every conversion steps, and the short is sized for a
+       twice-full-scale residue.
+     - ``overload`` deck at every corner (100 conversions at twice full
+       scale, then the trip point).
    * - 6
      - Five 100 us power-downs with 10 conversions each at ff_hot add more
        droop than the wakes repay, so a later full wake raises ready with 5.4
        mV left.
      - ready high with untrusted codes
-     - The sequencer keeps an owed count. Reset sets 128, each power-down
-       adds 32 capped at 128, and ready rises when nothing is owed.
-     - ``make check-rtl`` (two wakes with 10 cycles between). The five-wake
-       and 1 ms cases on the offset bench are not run yet.
+     - The sequencer keeps an owed count. Reset sets 128, a power-down
+       raises it to at least 32 (case 25), and ready rises when nothing is
+       owed.
+     - ``make check-rtl`` (short wakes in a row). ``make review`` runs the
+       five-wake and 1 ms cases at ff_hot by hand, see below.
    * - 7
      - Gating the clock alone leaves dynamic and C2MOS nodes floating. At 70 C
        they drift past a threshold within 15 to 20 us and draw crossbar
@@ -89,8 +91,8 @@ says plainly that none does yet; open cases are also rows of
      - pd forces every dynamic and C2MOS node to a static level and drives
        the C_cal switches from static logic.
      - The standby bench runs 155 us in power-down at 70 C and reports the
-       largest 1 us average. The node-voltage check at its end is not built
-       yet.
+       largest 1 us average, and row standby_nodes counts the sar_logic gate
+       nodes between 0.3 and 1.5 V at its end (none).
    * - 8
      - Reading the offset with a slow ramp while the loop runs measures a
        later state, and freezing the loop for 25 us adds 1.25 mV of droop.
@@ -118,18 +120,17 @@ says plainly that none does yet; open cases are also rows of
        so C_cal droops unopposed while ready is high, and a wake or reset
        with such an input never raises ready.
      - ready never rises, or stays high with untrusted codes
-     - Open. Stepping and counting every conversion needs a short long enough
-       that a twice-full-scale residue moves the trip point by less than 0.3
-       mV, which has not been shown yet.
-     - None yet. Listed in ``signoff/pending``.
+     - Fixed with case 20: every conversion calibrates and raises caldone.
+     - ``overload`` deck and sar_logic block bench (codes 0 and 63 share and
+       raise caldone).
    * - 12
      - The offset bench makes its own latch, cal and share pulses, so a share
        pulse from sar_logic that is missing or too short at ss_cold passes
        every row while the slice keeps its uncalibrated offset.
      - ready high with the uncalibrated offset
-     - Open. The offset bench should take its control pulses from the
-       transistor sar_logic at the same corner.
-     - None yet. Listed in ``signoff/pending``.
+     - Fixed with case 19: the ``loop`` deck runs the whole core, and the
+       offset deck takes its pulse widths from the core at each corner.
+     - ``loop`` deck at every corner; ``benches/review_core_timing.sp``.
    * - 13
      - If caldone fell at the rising clk edge that starts tracking, the
        sequencer's flops, clocked later through their tree, could see it low
@@ -244,3 +245,73 @@ says plainly that none does yet; open cases are also rows of
      - A power-down makes the owed count the larger of itself and 32.
      - ``make check-rtl``: a power-down 100 and 40 cycles into the reset
        count (32 and 88 expected), two and three short wakes in a row (32).
+
+Cases run outside CI
+--------------------
+
+These cases are make targets, run by hand once and not part of CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Case
+     - Target
+     - Result
+   * - Five 100 us power-downs of 10 conversions each, then a wake of 32,
+       at ff_hot
+     - ``make review``
+     - Nominal: 1.10 mV after the first 128 conversions, 0.66 mV after the
+       five short wakes and after the full wake. Mismatch sample 18: 4.19,
+       5.07 and 5.07 mV. Run on the first-cut comparator and sar_logic, not
+       yet on the second cut.
+   * - A 1 ms power-down, then 32 conversions, at ff_hot
+     - ``make review``
+     - Nominal: 1.98 mV after 128, 1.10 mV 2 us after the wake and 1.11 mV
+       after 32. Sample 18: 4.19 mV, beyond the 7.5 mV ramp, then 3.31 mV.
+       First-cut cells, like the case above.
+   * - V_cal sweep, correction range and local step at every corner, down to
+       an aux common mode of 0 V
+     - ``make cal-sweep``
+     - Range 48.2 mV at ss_cold and 60.4 to 77.1 mV elsewhere; step near zero
+       0.62 to 0.69 mV and at 25 mV 0.40 to 0.43 mV at the comparator input
+       (schematic). At an aux common mode of 0 V the gain falls to 0.62 of
+       its value at vcmt at ff_rc_high and 0.69 at ff_hot, with a reach of
+       29.7 and 33.9 mV.
+   * - pd released in each phase of the clock on transistors
+     - none
+     - Not built. ``make check-rtl`` covers six release phases on the RTL.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once at crossings of the locked ranges:
+ss_cold_hv (ss, 1.98 V, -10 C, high passives), ff_hot_lv (ff, 1.62 V, 70 C,
+low passives), ss_rc_low (ss, 1.62 V, 70 C, low passives), ff_rc_high (ff,
+1.98 V, 70 C, high passives) and, for the cdac, ff_cold (ff, 1.98 V, -10 C).
+They are defined in ``scripts/block.tcl`` and run with ``make block``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Block and bench
+     - Result
+   * - cdac, ``cdac_settle``, ``cdac_leak``
+     - Sampling time constant 0.13 to 0.19 ns (0.238 ns at ss_cold, budget
+       0.25 ns), attenuation 0.687 to 0.798, DAC error at most 0.092 LSB
+       (ss_cold_hv), bit settle 0.38 to 0.74 ns and MSB settle up to 1.19 ns
+       (ss_rc_low). Power-down leakage at most 1.73 nA at 70 C. Nothing
+       failed.
+   * - comparator, ``comparator_speed``, ``comparator_cal``
+     - Schematic of the buffered comparator: preamplifier at least 99.6 %
+       settled at fire, decision for 1 mV 1.18 to 1.67 ns, range at least
+       53.1 mV, step near zero 0.57 to 0.67 mV. At an aux common mode of 0 V
+       the fast corners keep only 0.62 (ff_rc_high) to 0.81 (ff_hot_lv) of
+       the aux gain, which the held reset of case 22 avoids. Nothing failed.
+   * - sar_logic, ``sar_logic_tb``
+     - Every check passes. The calibration latch window shrinks to 1.51 ns
+       at ff_hot_lv and 1.59 ns at ss_rc_low, because the resistor corner is
+       fast while the logic is slow.
+   * - sequencer
+     - Not run at crossed corners: its only bench is the RTL check.
