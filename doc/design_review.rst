@@ -304,7 +304,8 @@ They are defined in ``scripts/block.tcl`` and run with ``make block``.
        (ss_rc_low). Power-down leakage at most 1.73 nA at 70 C. Nothing
        failed.
    * - comparator, ``comparator_speed``, ``comparator_cal``
-     - Schematic of the buffered comparator: preamplifier at least 99.6 %
+     - Schematic of the buffered comparator before the drawing resized its
+       latch and fire chain: preamplifier at least 99.6 %
        settled at fire, decision for 1 mV 1.18 to 1.67 ns, range at least
        53.1 mV, step near zero 0.57 to 0.67 mV. At an aux common mode of 0 V
        the fast corners keep only 0.62 (ff_rc_high) to 0.81 (ff_hot_lv) of
