@@ -203,7 +203,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -50 0 0 {name=CF model=cap_mim_m3_1 W=cf 
 C {devices/lab_pin.sym} 1300 -80 0 1 {name=l43 lab=extra}
 C {devices/lab_pin.sym} 1300 -20 0 1 {name=l44 lab=vss}
 T {MSB wait only} 1260 10 0 0 0.2 0.2 {layer=8}
-T {NMOS 1.26: three in series still raise latch within 0.25 ns at ss} 1440 110 0 0 0.2 0.2 {layer=8}
+T {NMOS 1.26: three or four in series raise latch within 0.35 ns of valid_n at ss_cold, and wider ones slow the fall of latch as much} 1440 110 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -150 0 0 {name=MPO
 W=0.84
 L=0.18
@@ -220,10 +220,10 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 -150 0 0 {name=l45 lab=ramp}
 C {devices/lab_pin.sym} 1520 -180 0 1 {name=l46 lab=vdd}
-C {devices/lab_pin.sym} 1520 -120 0 1 {name=l47 lab=settle}
+C {devices/lab_pin.sym} 1520 -120 0 1 {name=l47 lab=pass}
 C {devices/lab_pin.sym} 1520 -150 0 1 {name=l48 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1720 -150 0 0 {name=MPW
-W=0.84
+W=1.68
 L=0.18
 nf=1
 mult=1
@@ -317,3 +317,115 @@ T {ramp is charged through a copy of one reference switch of the cdac into about
 T {A decision or the end of the conversion raises settle through MPW or MPX within one gate, and discharges ramp through MNS.} -300 210 0 0 0.3 0.3 {}
 T {Before the MSB decision first is high and CF adds to the load, because the DAC then settles from the sampled state after break-before-make.} -300 240 0 0 0.3 0.3 {}
 T {In power-down run is low, so go_n is high, ramp and extra sit at vss and settle at vdd.} -300 270 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 -150 0 0 {name=MPB
+W=0.84
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2140 -150 0 0 {name=lMPBg lab=later}
+C {devices/lab_pin.sym} 2180 -180 0 1 {name=lMPBt lab=pass}
+C {devices/lab_pin.sym} 2180 -120 0 1 {name=lMPBb lab=settle}
+C {devices/lab_pin.sym} 2180 -150 0 1 {name=lMPBw lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 50 0 0 {name=MNB
+W=1.26
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2140 50 0 0 {name=lMNBg lab=later}
+C {devices/lab_pin.sym} 2180 20 0 1 {name=lMNBt lab=settle}
+C {devices/lab_pin.sym} 2180 80 0 1 {name=lMNBb lab=nb}
+C {devices/lab_pin.sym} 2180 50 0 1 {name=lMNBw lab=vss}
+T {bypass as wide as MNO} 2100 110 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 2380 -150 0 0 {name=MPI
+W=0.42
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2360 -150 0 0 {name=lMPIg lab=first}
+C {devices/lab_pin.sym} 2400 -180 0 1 {name=lMPIt lab=vdd}
+C {devices/lab_pin.sym} 2400 -120 0 1 {name=lMPIb lab=later}
+C {devices/lab_pin.sym} 2400 -150 0 1 {name=lMPIw lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 50 0 0 {name=MNI
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2360 50 0 0 {name=lMNIg lab=first}
+C {devices/lab_pin.sym} 2400 20 0 1 {name=lMNIt lab=later}
+C {devices/lab_pin.sym} 2400 80 0 1 {name=lMNIb lab=vss}
+C {devices/lab_pin.sym} 2400 50 0 1 {name=lMNIw lab=vss}
+T {later changes once a conversion} 2320 110 0 0 0.2 0.2 {layer=8}
+T {After the MSB decision later is high and settle no longer waits for ramp. The bit lines then move within a few gates of each decision, and the DAC settles while the comparator resets (0.84 ns to 1/8 LSB at ss_cold, against about 1 ns from a decision to valid_n high).} -300 300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -150 0 0 {name=MPC
+W=0.84
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2580 -150 0 0 {name=lMPCg lab=last_n}
+C {devices/lab_pin.sym} 2620 -180 0 1 {name=lMPCt lab=pass}
+C {devices/lab_pin.sym} 2620 -120 0 1 {name=lMPCb lab=settle}
+C {devices/lab_pin.sym} 2620 -150 0 1 {name=lMPCw lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 250 0 0 {name=MNC
+W=1.26
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2140 250 0 0 {name=lMNCg lab=last_n}
+C {devices/lab_pin.sym} 2180 220 0 1 {name=lMNCt lab=nb}
+C {devices/lab_pin.sym} 2180 280 0 1 {name=lMNCb lab=m1}
+C {devices/lab_pin.sym} 2180 250 0 1 {name=lMNCw lab=vss}
+T {The bypass also waits for last_n, so once the last bit is decided only the slot timer raises latch.} -300 330 0 0 0.3 0.3 {}
