@@ -429,3 +429,4 @@ C {devices/lab_pin.sym} 2180 220 0 1 {name=lMNCt lab=nb}
 C {devices/lab_pin.sym} 2180 280 0 1 {name=lMNCb lab=m1}
 C {devices/lab_pin.sym} 2180 250 0 1 {name=lMNCw lab=vss}
 T {The bypass also waits for last_n, so once the last bit is decided only the slot timer raises latch.} -300 330 0 0 0.3 0.3 {}
+T {MPW 1.68: latch falls within 0.35 ns of a decision at ss_cold} 1660 -230 0 0 0.2 0.2 {layer=8}
