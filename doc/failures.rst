@@ -487,3 +487,39 @@ the ADC input in a schematic run and the cold-start offset of one ss_hot
 sample from 3.76 to 1.99 mV, but Magic's MIM generator draws nothing smaller
 than 2 x 2 um, so LVS refused it. C_s stays 2 x 2 um and the step stays too
 large (row loop_step).
+
+Settle bypass fired a second calibration decision
+-------------------------------------------------
+
+Once the MSB is decided, settle now follows valid_n without waiting for the
+replica ramp, because the bit lines move within a few gates of each decision
+and the DAC has settled by the time the comparator has reset. The first
+bypass ignored last_n, so after the calibration decision reset, latch rose
+again and gave a second decision, a second share and a second eoc in one
+conversion at ss_cold. The bypass now waits for last_n as well.
+
+Wider strobe gate lengthened the decide window
+----------------------------------------------
+
+A NAND3 widened to NMOS 1.26 and PMOS 0.84 lowered its threshold on the
+slowly falling expire_n, so latch fell 1.37 ns after expire instead of
+0.93 ns. The PMOS is now 2.52 to restore the ratio, and the expire resistor
+is 30 um instead of 32 um for the added gate load.
+
+Shorter fire resistor alone gave little
+---------------------------------------
+
+Cutting the fire-delay resistor from 18 to 6 um saved only 0.76 ns at
+ss_cold, because the 0.42 um NMOS of the input inverter in series with it is
+a large part of the resistance there. Its MIM went from 5 to 3 um a side as
+well, and cal to latch is now 0.85 ns at ss_cold against 2.52 ns.
+
+Extracted comparator too slow for the slice
+-------------------------------------------
+
+With the drawn comparator extracted into the slice (before the third cut of
+sar_logic), convert gave a margin of 4.66 ns at tt against 14.4 ns with the
+schematic, and the conversions at ss_cold and ss_hot did not end before the
+next clock edge. The slice therefore keeps the comparator's schematic with
+its estimated wire loads until a compact drawing exists, and the drawing is
+judged on its own in ``signoff/comparator.toml``.
