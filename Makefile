@@ -95,8 +95,10 @@ review: netlists
 cal-sweep: netlists
 	for corner in tt ss_cold ss_hot ff_hot; do tclsh scripts/block.tcl comparator_cal $$corner || exit 1; done
 
+# every configuration in signoff/, each judged by its own last line
 signoff: all
-	signoff run signoff/vicwakesar.toml
+	status=0; for config in signoff/vicwakesar.toml signoff/comparator.toml; do \
+	    signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"

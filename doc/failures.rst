@@ -183,9 +183,10 @@ fires about 0.2 ns after the equalizer opens, when the preamplifier output
 has reached only about half of its final value, and one decision with +31 mV
 between the top plates came out the wrong way. Inside the slice the
 comparator therefore behaves as if it had about 35 mV of offset at ff_hot,
-far more than the 12 conversions after reset can calibrate away. Not fixed
-yet: the latch needs to wait for the preamplifier to settle after each DAC
-step at the fast corner, or the preamplifier needs a shorter time constant.
+far more than the 12 conversions after reset can calibrate away. Fixed in
+the second cut: the StrongARM drives only two identical buffers and fires
+from a replica of the preamplifier's load once the preamplifier has settled,
+and convert now reads 1 LSB at ff_hot with the 50 ps step described below.
 The offset bench needed ``trtol=1`` against numerical chatter in balanced
 decisions (see below), and the convert bench has not yet been run that way,
 so part of this error may be numerical. The row stays in
@@ -200,7 +201,11 @@ At ss_cold and ss_hot the conversion ends 3.1 ns and 2.9 ns before the next
 rising clock edge, against the 5 ns the specification asks for. The bit
 cycle of sar_logic is about 3.3 ns there against the plan's 3.8 ns, but the
 real comparator decides more slowly in the slice than the block bench's
-stand-in. Not fixed yet. The row stays in ``signoff/pending``.
+stand-in. Those figures were also taken at 1.8 V (see the supply override
+below). The second and third cuts of sar_logic (replica settle delay, no
+ramp wait after the MSB, a short fire delay in the calibration slot, wider
+gates on the critical path) give 8.78 ns at ss_cold and 9.46 ns at ss_hot at
+1.62 V on the schematic.
 
 Balanced decisions chattered numerically
 ----------------------------------------

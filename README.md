@@ -28,45 +28,72 @@ its section 3.5.1.
 
 ## Results
 
-Every figure below comes from the schematic netlists (xschem leaf cells, the
-kit's SPICE for the sequencer's cells) simulated in ngspice 45 by
-`signoff run signoff/vicwakesar.toml` inside `.ci/run`, in a fresh clone of
-commit 6b4e967 on 2026-12-20. Nothing is extracted from a layout yet, and the
-model rows have no model yet. `signoff/pending` lists every row that is not
-met.
+The figures below come from the schematic netlists (xschem leaf cells with
+their estimated wire loads, the kit's SPICE for the sequencer's cells),
+simulated in ngspice 45 by `signoff sim` on commit 1ce7b81 on 2026-12-20,
+one bench at a time at the four locked corners. The drawn comparator is
+checked on its own (DRC, LVS, extraction) by `signoff run
+signoff/comparator.toml`, but the slice still simulates the comparator's
+schematic, because the first drawing is too slow (see below). The model rows
+have no model yet. `signoff/pending` lists every row that is not met.
 
-| Row | Limit | Value | Corner | Source | Status |
-|---|---|---|---|---|---|
-| rate (margin to the next clk rise) | at least 5 ns | 15.5 ns | tt | schematic, convert | met |
-| | | 2.99 ns | ss_cold | schematic, convert | missed |
-| | | 2.75 ns | ss_hot | schematic, convert | missed |
-| | | 21.3 ns | ff_hot | schematic, convert | met |
-| function (code error) | at most 1 LSB | 1 LSB | tt, ss_cold, ss_hot | schematic, convert | met |
-| | | 5 LSB | ff_hot | schematic, convert | missed |
-| power | at most 0.7 mW | 0.315 mW | tt | schematic, convert | met |
-| wake_offset, 20 samples | at most 3.1 mV | 1.23 / 1.23 / 1.23 / 2.05 mV | tt / ss_cold / ss_hot / ff_hot | schematic, offset | met |
-| cold_offset, 20 samples | at most 3.1 mV | 1.23 / 1.23 / 1.23 / 2.05 mV | tt / ss_cold / ss_hot / ff_hot | schematic, offset | met |
-| uncal_offset, 20 samples (reported) | none | 10.37 / 14.14 / 12.26 / 16.02 mV worst; about 5.9 mV rms at tt | tt / ss_cold / ss_hot / ff_hot | schematic, offset | reported |
-| wake_16 (stretch) | at most 3.1 mV | 1.5 / 1.23 / 1.23 / 2.05 mV | tt / ss_cold / ss_hot / ff_hot | schematic, offset | met |
-| rate_30 (stretch) | at least 5 ns | 2.95 ns | tt, 30 MS/s | schematic, convert | missed |
-| codes (missing codes on the slow ramp) | 0 | 0 | tt | schematic, wakeup | met |
-| ready_reset | exactly 128 cycles | 128 | tt | schematic, wakeup (sequencer in d_cosim) | met |
-| ready_wake | exactly 32 cycles | 32 | tt | schematic, wakeup (sequencer in d_cosim) | met |
-| standby | at most 1 uA | 0.051 uA | tt, 70 C | schematic, standby | met |
-| dnl, sndr, agree | | not built | | model | pending |
-| sequencer_bench, sequencer_reset, flow_setup, flow_hold, flow_violations | | not built | | | pending |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|---|
+| rate (margin to the next clk rise) | at least 5 ns | 18.12 ns | 8.78 ns | 9.46 ns | 22.91 ns | schematic, convert | met on the schematic |
+| function (code error) | at most 1 LSB | 1 | 1 | 1 | 1 | schematic, convert | met |
+| power | at most 0.7 mW | 0.400 mW | | | | schematic, convert | met |
+| trip (own row) | at most 2 mV | 0.246 mV | 0.254 mV | 0.754 mV | 0.246 mV | schematic, trip | met |
+| overload (own row) | at most 3.1 mV | 0.186 mV | 0.906 mV | 0.186 mV | 0.542 mV | schematic, overload | met |
+| residue_split (own row) | at most 0.3 mV | 0.819 mV | 0.546 mV | 0.887 mV | 0.205 mV | schematic, overload | missed |
+| loop_steps (own row) | 12 of 12 | 12 | 12 | 12 | 12 | schematic, loop | met |
+| loop_step (own row) | 0.3 to 0.7 mV | 0.905 mV | 0.856 mV | 0.875 mV | 1.071 mV | schematic, loop | missed |
+@OFFSETROWS@
+| codes (missing codes on the slow ramp) | 0 | @CODES@ | | | | schematic, wakeup | @WAKESTAT@ |
+| ready_reset | exactly 128 cycles | @RRESET@ | | | | schematic, wakeup (sequencer in d_cosim) | @WAKESTAT@ |
+| ready_wake | exactly 32 cycles | @RWAKE@ | | | | schematic, wakeup (sequencer in d_cosim) | @WAKESTAT@ |
+| standby | at most 1 uA | 0.056 uA | | | | schematic, standby at 70 C | met |
+| standby_nodes (own row) | 0 nodes | 0 | | | | schematic, standby at 70 C | met |
+| rate_30 (stretch) | at least 5 ns | 5.63 ns | | | | schematic, convert at 30 MS/s | met at tt, the only corner it asks |
+| dnl, sndr, agree | | not built | | | | model | pending |
+| sequencer_bench, sequencer_reset, flow_setup, flow_hold, flow_violations | | not built | | | | | pending |
 
-The convert bench starts right after a reset, so its twelve conversions run
-with the offset loop still near its starting point. At ff_hot the comparator
-inside the slice behaves as if it had about 35 mV of offset, because the
-latch fires before the preamplifier has settled after each DAC step, and the
-codes come out up to 5 LSB high. `doc/failures.rst` records this and the slow
-corner's short margin.
+The standby figure comes from an earlier run of the same deck on the
+second-cut cells before the third cut of sar_logic (0.0559 uA, no gate node
+of sar_logic between 0.3 and 1.5 V); its power-down paths did not change
+since.
 
-The block benches put the
-power-down leakage at 70 C at 0.9 nA for the cdac, 6.8 nA for sar_logic with
-the clock running, 24.9 nA for the comparator, and 0.7 nA for the sequencer's
-kit cells (operating point), about 33 nA in all, beside the 51 nA that the standby bench measures for the whole slice with the clock running.
+Every slow and fast figure of the first landing was simulated at 1.8 V,
+because each deck set `vdd` again after the corner's header. The decks no
+longer do, so the slow corners now run at 1.62 V and ff_hot at 1.98 V.
+
+### Comparator
+
+The comparator's block bench `benches/comparator_speed.sp` loads the
+comparator with the real cdac and an idle sar_logic. Fire is the moment the
+StrongARM tail starts to conduct, measured from the equalizer opening, and the
+settled fraction is the preamplifier output at fire over its final value
+(schematic with estimated wire loads, `make block BENCH=comparator_speed`):
+
+| Corner | Decision, 1 mV | Decision, 10 mV | Fire delay | Preamplifier tau | Settled at fire | Supply current |
+|---|---|---|---|---|---|---|
+| tt | 1.25 ns | 1.20 ns | 0.84 ns | 0.19 ns | 0.997 | 78.6 uA |
+| ss_cold | 1.85 ns | 1.77 ns | 1.23 ns | 0.22 ns | 1.01 | 53.9 uA |
+| ss_hot | 1.83 ns | 1.75 ns | 1.21 ns | 0.23 ns | 1.01 | 59.2 uA |
+| ff_hot | 0.97 ns | 0.92 ns | 0.61 ns | 0.12 ns | 1.02 | 109 uA |
+
+The drawn comparator (`layout/comparator.tcl`, 326.7 x 91.5 um, picture in
+`doc/comparator_layout.png`) passes DRC in Magic and KLayout and matches the
+schematic in LVS, less the estimated wire loads that the drawing replaces.
+Its extraction carries 1290 fF of wiring, with 17.6 fF on each StrongARM
+output and 28 fF on each preamplifier output against 1 and 2 fF estimated,
+so the extracted comparator decides 1 mV in 2.04 ns at tt and 3.02 ns at
+ss_cold (`benches/comparator_speed_drawn.sp`). Its trip point is 0.754 mV at
+tt and 1.254 mV at ff_hot, and at ss_cold and ss_hot the trip deck reads an
+unresolved decision. In the slice it left a margin of 4.66 ns at tt. A
+compact drawing with local wiring of the StrongARM is the next step, and
+until then the slice keeps the schematic.
+
+![drawn comparator](doc/comparator_layout.png)
 
 ## Interface
 
@@ -90,8 +117,8 @@ clipped to 0 and 63.
 | Cell | Source | Contents |
 |---|---|---|
 | cdac | `xschem/cdac.sch` | 32-16-8-4-2-1 units and a termination unit of cap_mim_m3_1 a side, layout dummies, lvt bottom-plate sampling and reference switches, top-plate switches to vcmt |
-| comparator | `xschem/comparator.sch` | bias and vcmt generator, PMOS preamplifier with res_high_po loads and an auxiliary pair, PMOS StrongARM, offset loop with C_s and C_cal |
-| sar_logic | `xschem/sar_logic.sch` | latch clock gate, NOR valid detector, precharged shift register, C2MOS result latches, settle delay, calibration slot timer, done and caldone |
+| comparator | `xschem/comparator.sch`, drawn in `layout/comparator.tcl` | bias and vcmt generator, PMOS preamplifier with res_high_po loads and an auxiliary pair, PMOS StrongARM with two identical output buffers, fire delay from a replica of the preamplifier load, input short, offset loop with C_s and C_cal |
+| sar_logic | `xschem/sar_logic.sch` | latch clock gate, NOR valid detector, precharged shift register, C2MOS result latches, settle delay from a replica of a DAC reference switch, calibration slot timer, held reset for power-down with a replica of vcmt's charging, done and caldone; an estimated wire load on every net |
 | sequencer | `rtl/sequencer.sv` | owed-cycle counter, synthesized to sky130_fd_sc_hd by `flow/synth.ys` |
 | slice | `spice/vicwakesar.spice` | the four blocks wired together |
 
@@ -100,22 +127,28 @@ clipped to 0 and 63.
 The test command is `make ci`, which `.ci/run` calls after installing what it
 needs. It builds every netlist from source (xschem for the leaf cells, Yosys
 and `scripts/netlist_spice.tcl` for the sequencer, Icarus for the sequencer's
-d_cosim model), runs the sequencer's Icarus check, runs the Tcl unit tests,
-prints `signoff/pending` and then runs the whole sign-off.
+d_cosim model, Magic for the comparator's GDS), runs the sequencer's Icarus
+check, runs the Tcl unit tests, prints `signoff/pending` and then runs the
+whole sign-off of both configurations, `signoff/vicwakesar.toml` (the slice)
+and `signoff/comparator.toml` (the drawn comparator).
 
 | Target | What it does |
 |---|---|
-| `make all` | netlists in `build/` |
+| `make all` | netlists and the comparator's GDS in `build/` |
 | `make check-rtl` | short Icarus check of the sequencer |
 | `make test` | tcltest files under `tests/` |
-| `make signoff` | `signoff run signoff/vicwakesar.toml` |
+| `make signoff` | `signoff run` on both configurations |
 | `make ci` | all of the above, in that order |
+| `make block BENCH=name CORNER=ss_cold` | one hand-run block bench at a locked or crossed corner (`scripts/block.tcl`) |
+| `make review`, `make cal-sweep` | design-review cases run by hand, see `doc/design_review.rst` |
+| `make extracted`, `make layout-png` | the comparator's extracted netlist for `benches/comparator_speed_drawn.sp`, and its picture |
 
 One bench at one corner runs with
 `signoff sim signoff/vicwakesar.toml BENCH --corner tt`.
 
 The project needs these tools on the machine: ngspice 45, xschem, Yosys (with
-read_slang), Icarus Verilog, tclsh 8.6 with tcllib, GNU make, the sky130A kit
+read_slang), Icarus Verilog, Magic, netgen, KLayout, tclsh 8.6 with tcllib,
+GNU make, the sky130A kit
 under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. Sign-off
 is judged only by signoff's last line, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
@@ -123,31 +156,45 @@ is judged only by signoff's last line, and only `SIGNOFF PASS` is signed off.
 
 ## Benches
 
-Sign-off benches, run by `signoff` at every corner that a row asks for:
+Sign-off benches, run by `signoff` at every corner that a row asks for. The
+CPU column is ngspice's user time on this machine with other runs beside it,
+on commit 1ce7b81.
 
-| Bench | Deck and measurement | What it does | CPU a run (measured here) |
+| Bench | Deck and measurement | What it does | CPU a run |
 |---|---|---|---|
-| convert | `benches/convert.sp`, `scripts/convert.tcl` | twelve conversions of the whole slice at {fs}: inputs 1/16 LSB and 1.5 LSB inside full scale and 0.4 mV above transitions at several bits; code error, margin and power | about 5.5 min at tt (330 s alone, 6 min with other runs beside it) |
-| wakeup | `benches/wakeup.sp`, `scripts/wakeup.tcl` | reset, a slow ramp through the 128 calibration cycles, 1 us power-down, wake; missing codes and both ready counts | about 45 min at tt |
-| standby | `benches/standby.sp`, `scripts/standby.tcl` | three conversions, then 155 us of power-down at 70 C with the clock running; largest 1 us average of the supply current | about 60 min at tt |
-| offset | `benches/offset.sp`, `scripts/trip.tcl` | comparator and loop with a DAC-like source; trip points with the loop frozen before calibration, after 128 cycles, and 16 and 32 cycles after a 100 us power-down | 30 to 52 s a sample |
+| convert | `benches/convert.sp`, `scripts/convert.tcl` | twelve conversions of the whole slice at {fs}: inputs 1/16 LSB and 1.5 LSB inside full scale and 0.4 mV above transitions at several bits; code error, margin and power | @CPUCONV@ |
+| wakeup | `benches/wakeup.sp`, `scripts/wakeup.tcl` | reset, a slow ramp through the 128 calibration cycles, 1 us power-down, wake; missing codes and both ready counts | @CPUWAKE@ |
+| standby | `benches/standby.sp`, `scripts/standby.tcl`, `scripts/standby_nodes.tcl` | three conversions, then 155 us of power-down at 70 C, the clock running through its first 5 us and last 10 us; largest 1 us average of the supply current, and the sar_logic gate nodes between 0.3 and 1.5 V at its end | @CPUSTBY@ |
+| offset | `benches/offset.sp`, `benches/slot_timing.spice`, `scripts/trip.tcl` | comparator and loop behind a stand-in of the cdac's own devices, with the slot pulses of the core at the corner; cold start from both C_cal plates at 0 V with the reset held through power-down; trip points at the ADC input with the loop frozen before calibration, after 128 cycles, and 16 and 32 cycles after a 100 us power-down | @CPUOFF@ |
+| trip | `benches/trip.sp`, `scripts/nominal_trip.tcl` | comparator behind the real cdac, loaded by the real sar_logic; MSB decisions on a slow ramp, the nominal trip point | 36 to 55 s |
+| overload | `benches/overload.sp`, `scripts/overload.tcl` | as offset, without mismatch: 100 conversions at twice full scale, then the trip point; trip points after +1 and -1 LSB residues | 53 to 56 s |
+| loop | `benches/loop.sp`, `scripts/loop.tcl` | two whole cores (cdac, comparator, sar_logic) with C_cal set 10 mV off either way, six conversions each; conversions that stepped toward balance and the mean step | @CPULOOP@ |
 
 The whole slice costs about 25 s of CPU a conversion at tt with the sequencer
-as kit-cell transistors (596 MOSFETs of its own), and about 14 s with the
-sequencer in d_cosim, where ngspice also tightens trtol to 1. The wakeup
-record therefore runs the sequencer from its RTL through d_cosim
-(`spice/vicwakesar_cosim.spice`), while convert and standby keep its kit-cell
-transistors for timing and leakage. The time step is held at 100 ps in the
-active benches, because 250 ps with the trapezoidal rule gave codes wrong by
-9 LSB and 1 ns by 31 LSB.
+as kit-cell transistors, and about 14 s with the sequencer in d_cosim, where
+ngspice also tightens trtol to 1. The wakeup record therefore runs the
+sequencer from its RTL through d_cosim (`spice/vicwakesar_cosim.spice`),
+while convert and standby keep its kit-cell transistors for timing and
+leakage. The whole-core decks step at 50 ps at most, because the StrongARM
+regenerates in about 100 ps at ff_hot and a 100 ps step resolved such
+decisions the wrong way (12 LSB of code error); the wakeup record keeps
+200 ps with trtol at 1 at tt. Loosening reltol to 2e-3 in convert changed
+three codes at tt, so it stays at its default. The standby record holds the
+clock low through 140 us of its power-down, which took its CPU from about
+60 minutes to about 9.
 
-Block benches, run by hand while designing (schematic, tt):
+@CPUTOTAL@
+
+Block benches, run by hand while designing (schematic, tt unless named; `make block` runs them at any corner):
 
 | Bench | Shows | CPU |
 |---|---|---|
-| `benches/cdac_settle.sp` | sampling time constant 0.164 ns, attenuation 0.747, transfer error 0.024 LSB, bit step settled to 1/8 LSB in 0.47 ns | 10.5 s |
+| `benches/cdac_settle.sp` | sampling time constant 0.164 ns (0.238 ns at ss_cold), attenuation 0.747, transfer error 0.024 LSB, bit step settled to 1/8 LSB in 0.47 ns | 10.5 s |
 | `benches/cdac_leak.sp` | cdac leakage at 70 C, 0.9 nA in power-down | 7.7 s |
-| `benches/sar_logic_tb.sp` | one conversion per told code with a stand-in comparator: bit cycle 2.39 ns, slot 3.98 ns, margin 17.9 ns, share and caldone rules, power-down leakage 7 nA at 70 C | 49 to 67 s |
-| `benches/comparator_speed.sp` | decision 0.78 ns for 1 mV, preamplifier time constant 0.29 ns and gain 3.2 | 8 to 9 s |
-| `benches/comparator_cal.sp` | correction range 60.5 mV, step 0.63 mV near zero and at least 0.40 mV at 25 mV | 7 to 8 s |
-| `benches/comparator_leak.sp` | 24.9 nA in power-down at 70 C, C_cal droop of 36 uV differential in 100 us | 7 to 9 s |
+| `benches/sar_logic_tb.sp` | one conversion per told code with a stand-in comparator, codes 0 and 63 calibrating, an unresolved slot, a held reset through power-down: bit cycle 1.25 ns, slot 4.01 ns, margin 24.6 ns with the stand-in, power-down leakage 4.5 nA at 70 C | 105 to 148 s |
+| `benches/sar_logic_vcmt.sp` | C_cal reaches 95 % of vcmt 418 ns after a wake at tt, and the held reset's replica fires at 456 ns | 1 s |
+| `benches/review_core_timing.sp` | slot pulses of sar_logic in the whole core, copied into `benches/slot_timing.spice` | 35 to 45 s |
+| `benches/comparator_speed.sp` | decision time, fire delay and settled fraction with the real cdac and sar_logic as loads, see Results | 43 to 75 s |
+| `benches/comparator_speed_drawn.sp` | the same on the extracted comparator | 43 to 69 s |
+| `benches/comparator_cal.sp` | correction range 60.4 mV, step 0.62 mV near zero and at least 0.40 mV at 25 mV (comparator input), also at an aux common mode down to 0 V | 3.5 to 27 s |
+| `benches/comparator_leak.sp` | 11 nA in power-down at 70 C, C_cal droop of 36 uV differential in 100 us | 0.5 s |
