@@ -47,20 +47,18 @@ have no model yet. `signoff/pending` lists every row that is not met.
 | residue_split (own row) | at most 0.3 mV | 0.819 mV | 0.546 mV | 0.887 mV | 0.205 mV | schematic, overload | missed |
 | loop_steps (own row) | 12 of 12 | 12 | 12 | 12 | 12 | schematic, loop | met |
 | loop_step (own row) | 0.3 to 0.7 mV | 0.905 mV | 0.856 mV | 0.875 mV | 1.071 mV | schematic, loop | missed |
-@OFFSETROWS@
+| wake_offset, 20 samples | at most 3.1 mV | 1.54 mV | 2.86 mV | 2.86 mV | 3.32 mV, and no value in one sample | schematic, offset | missed at ff_hot |
+| cold_offset, 20 samples | at most 3.1 mV | 1.54 mV | 2.42 mV | 1.98 mV | 4.19 mV, and no value in one sample | schematic, offset | missed at ff_hot |
+| uncal_offset, 20 samples (reported) | none | 21.1 mV worst, 4.97 mV sigma | 18.9 mV, 3.91 mV sigma | 18.9 mV, 4.42 mV sigma | 25.6 mV worst, no value in one sample | schematic, offset | reported |
+| wake_16 (stretch) | at most 3.1 mV | 1.54 mV | 2.42 mV | 2.42 mV | 2.87 mV, and no value in one sample | schematic, offset | printed |
 | codes (missing codes on the slow ramp) | 0 | @CODES@ | | | | schematic, wakeup | @WAKESTAT@ |
 | ready_reset | exactly 128 cycles | @RRESET@ | | | | schematic, wakeup (sequencer in d_cosim) | @WAKESTAT@ |
 | ready_wake | exactly 32 cycles | @RWAKE@ | | | | schematic, wakeup (sequencer in d_cosim) | @WAKESTAT@ |
-| standby | at most 1 uA | 0.056 uA | | | | schematic, standby at 70 C | met |
+| standby | at most 1 uA | 0.042 uA | | | | schematic, standby at 70 C | met |
 | standby_nodes (own row) | 0 nodes | 0 | | | | schematic, standby at 70 C | met |
 | rate_30 (stretch) | at least 5 ns | 5.63 ns | | | | schematic, convert at 30 MS/s | met at tt, the only corner it asks |
 | dnl, sndr, agree | | not built | | | | model | pending |
 | sequencer_bench, sequencer_reset, flow_setup, flow_hold, flow_violations | | not built | | | | | pending |
-
-The standby figure comes from an earlier run of the same deck on the
-second-cut cells before the third cut of sar_logic (0.0559 uA, no gate node
-of sar_logic between 0.3 and 1.5 V); its power-down paths did not change
-since.
 
 Every slow and fast figure of the first landing was simulated at 1.8 V,
 because each deck set `vdd` again after the corner's header. The decks no
@@ -162,13 +160,13 @@ on commit 1ce7b81.
 
 | Bench | Deck and measurement | What it does | CPU a run |
 |---|---|---|---|
-| convert | `benches/convert.sp`, `scripts/convert.tcl` | twelve conversions of the whole slice at {fs}: inputs 1/16 LSB and 1.5 LSB inside full scale and 0.4 mV above transitions at several bits; code error, margin and power | @CPUCONV@ |
+| convert | `benches/convert.sp`, `scripts/convert.tcl` | twelve conversions of the whole slice at {fs}: inputs 1/16 LSB and 1.5 LSB inside full scale and 0.4 mV above transitions at several bits; code error, margin and power | about 8 min (7.2 min at ff_hot with no other run beside it) |
 | wakeup | `benches/wakeup.sp`, `scripts/wakeup.tcl` | reset, a slow ramp through the 128 calibration cycles, 1 us power-down, wake; missing codes and both ready counts | @CPUWAKE@ |
-| standby | `benches/standby.sp`, `scripts/standby.tcl`, `scripts/standby_nodes.tcl` | three conversions, then 155 us of power-down at 70 C, the clock running through its first 5 us and last 10 us; largest 1 us average of the supply current, and the sar_logic gate nodes between 0.3 and 1.5 V at its end | @CPUSTBY@ |
-| offset | `benches/offset.sp`, `benches/slot_timing.spice`, `scripts/trip.tcl` | comparator and loop behind a stand-in of the cdac's own devices, with the slot pulses of the core at the corner; cold start from both C_cal plates at 0 V with the reset held through power-down; trip points at the ADC input with the loop frozen before calibration, after 128 cycles, and 16 and 32 cycles after a 100 us power-down | @CPUOFF@ |
+| standby | `benches/standby.sp`, `scripts/standby.tcl`, `scripts/standby_nodes.tcl` | three conversions, then 155 us of power-down at 70 C, the clock running through its first 5 us and last 10 us; largest 1 us average of the supply current, and the sar_logic gate nodes between 0.3 and 1.5 V at its end | 8.6 min |
+| offset | `benches/offset.sp`, `benches/slot_timing.spice`, `scripts/trip.tcl` | comparator and loop behind a stand-in of the cdac's own devices, with the slot pulses of the core at the corner; cold start from both C_cal plates at 0 V with the reset held through power-down; trip points at the ADC input with the loop frozen before calibration, after 128 cycles, and 16 and 32 cycles after a 100 us power-down | 50 s a sample (67 min for all 80) |
 | trip | `benches/trip.sp`, `scripts/nominal_trip.tcl` | comparator behind the real cdac, loaded by the real sar_logic; MSB decisions on a slow ramp, the nominal trip point | 36 to 55 s |
 | overload | `benches/overload.sp`, `scripts/overload.tcl` | as offset, without mismatch: 100 conversions at twice full scale, then the trip point; trip points after +1 and -1 LSB residues | 53 to 56 s |
-| loop | `benches/loop.sp`, `scripts/loop.tcl` | two whole cores (cdac, comparator, sar_logic) with C_cal set 10 mV off either way, six conversions each; conversions that stepped toward balance and the mean step | @CPULOOP@ |
+| loop | `benches/loop.sp`, `scripts/loop.tcl` | two whole cores (cdac, comparator, sar_logic) with C_cal set 10 mV off either way, six conversions each; conversions that stepped toward balance and the mean step | about 7 min |
 
 The whole slice costs about 25 s of CPU a conversion at tt with the sequencer
 as kit-cell transistors, and about 14 s with the sequencer in d_cosim, where
