@@ -18,6 +18,14 @@ proc grid {v} {
     return [expr {round($v * 200.0) / 200.0}]
 }
 
+# move the selection so that its box corner (x1, y) lands on the grid point (x, y)
+proc move_corner {x1 y1 x y} {
+    set dx [grid [expr {$x - $x1}]]
+    set dy [grid [expr {$y - $y1}]]
+    if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
+    if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
+}
+
 proc rect {layer x1 y1 x2 y2} {
     box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     paint $layer
@@ -97,10 +105,7 @@ proc place {inst generator params x y {mirror 0} {flip 0}} {
         upsidedown
     }
     lassign [box values] bx1 by1 bx2 by2
-    set dx [grid [expr {$x - $bx1}]]
-    set dy [grid [expr {$y - $by2}]]
-    if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
-    if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
+    move_corner $bx1 $by2 $x $y
     lassign [box values] bx1 by1 bx2 by2
     select clear
     return [dict create found $found x1 $bx1 y1 $by1 x2 $bx2 y2 $by2 \
@@ -485,10 +490,7 @@ foreach {inst size net cap_x} $caps {
     lassign [bounds $found] cx1 cy1 cx2 cy2
     select cell $inst
     lassign [box values] bx1 by1 bx2 by2
-    set dx [grid [expr {$cap_x - $bx1}]]
-    set dy [grid [expr {$cap_y - $by1}]]
-    if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
-    if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
+    move_corner $bx1 $by1 $cap_x $cap_y
     lassign [box values] bx1 by1 bx2 by2
     select clear
     set ox [expr {$bx1 - $cx1}]
