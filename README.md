@@ -31,7 +31,9 @@ its section 3.5.1.
 The figures below come from the schematic netlists (xschem leaf cells with
 their estimated wire loads, the kit's SPICE for the sequencer's cells),
 simulated in ngspice 45 by `signoff sim` on commit 1ce7b81 on 2026-12-20,
-one bench at a time at the four locked corners. The drawn comparator is
+one bench at a time at the four locked corners. The CI run of commit 5da8772
+(the same circuits) gave the same rows, with the verdicts SIGNOFF OPEN for
+both configurations. The drawn comparator is
 checked on its own (DRC, LVS, extraction) by `signoff run
 signoff/comparator.toml`, but the slice still simulates the comparator's
 schematic, because the first drawing is too slow (see below). The model rows
@@ -51,9 +53,9 @@ have no model yet. `signoff/pending` lists every row that is not met.
 | cold_offset, 20 samples | at most 3.1 mV | 1.54 mV | 2.42 mV | 1.98 mV | 4.19 mV, and no value in one sample | schematic, offset | missed at ff_hot |
 | uncal_offset, 20 samples (reported) | none | 21.1 mV worst, 4.97 mV sigma | 18.9 mV, 3.91 mV sigma | 18.9 mV, 4.42 mV sigma | 25.6 mV worst, no value in one sample | schematic, offset | reported |
 | wake_16 (stretch) | at most 3.1 mV | 1.54 mV | 2.42 mV | 2.42 mV | 2.87 mV, and no value in one sample | schematic, offset | printed |
-| codes (missing codes on the slow ramp) | 0 | @CODES@ | | | | schematic, wakeup | @WAKESTAT@ |
-| ready_reset | exactly 128 cycles | @RRESET@ | | | | schematic, wakeup (sequencer in d_cosim) | @WAKESTAT@ |
-| ready_wake | exactly 32 cycles | @RWAKE@ | | | | schematic, wakeup (sequencer in d_cosim) | @WAKESTAT@ |
+| codes (missing codes on the slow ramp) | 0 | 0 | | | | schematic, wakeup | met |
+| ready_reset | exactly 128 cycles | 128 | | | | schematic, wakeup (sequencer in d_cosim) | met |
+| ready_wake | exactly 32 cycles | 32 | | | | schematic, wakeup (sequencer in d_cosim) | met |
 | standby | at most 1 uA | 0.042 uA | | | | schematic, standby at 70 C | met |
 | standby_nodes (own row) | 0 nodes | 0 | | | | schematic, standby at 70 C | met |
 | rate_30 (stretch) | at least 5 ns | 5.63 ns | | | | schematic, convert at 30 MS/s | met at tt, the only corner it asks |
@@ -155,18 +157,19 @@ is judged only by signoff's last line, and only `SIGNOFF PASS` is signed off.
 ## Benches
 
 Sign-off benches, run by `signoff` at every corner that a row asks for. The
-CPU column is ngspice's user time on this machine with other runs beside it,
-on commit 1ce7b81.
+CPU column is the time of each run in the CI run of commit 5da8772 (a fresh
+clone, `bash .ci/run` with an empty HOME, 8 runs side by side on 8 cores), in
+which every run held one core.
 
 | Bench | Deck and measurement | What it does | CPU a run |
 |---|---|---|---|
-| convert | `benches/convert.sp`, `scripts/convert.tcl` | twelve conversions of the whole slice at {fs}: inputs 1/16 LSB and 1.5 LSB inside full scale and 0.4 mV above transitions at several bits; code error, margin and power | about 8 min (7.2 min at ff_hot with no other run beside it) |
-| wakeup | `benches/wakeup.sp`, `scripts/wakeup.tcl` | reset, a slow ramp through the 128 calibration cycles, 1 us power-down, wake; missing codes and both ready counts | @CPUWAKE@ |
-| standby | `benches/standby.sp`, `scripts/standby.tcl`, `scripts/standby_nodes.tcl` | three conversions, then 155 us of power-down at 70 C, the clock running through its first 5 us and last 10 us; largest 1 us average of the supply current, and the sar_logic gate nodes between 0.3 and 1.5 V at its end | 8.6 min |
-| offset | `benches/offset.sp`, `benches/slot_timing.spice`, `scripts/trip.tcl` | comparator and loop behind a stand-in of the cdac's own devices, with the slot pulses of the core at the corner; cold start from both C_cal plates at 0 V with the reset held through power-down; trip points at the ADC input with the loop frozen before calibration, after 128 cycles, and 16 and 32 cycles after a 100 us power-down | 50 s a sample (67 min for all 80) |
-| trip | `benches/trip.sp`, `scripts/nominal_trip.tcl` | comparator behind the real cdac, loaded by the real sar_logic; MSB decisions on a slow ramp, the nominal trip point | 36 to 55 s |
-| overload | `benches/overload.sp`, `scripts/overload.tcl` | as offset, without mismatch: 100 conversions at twice full scale, then the trip point; trip points after +1 and -1 LSB residues | 53 to 56 s |
-| loop | `benches/loop.sp`, `scripts/loop.tcl` | two whole cores (cdac, comparator, sar_logic) with C_cal set 10 mV off either way, six conversions each; conversions that stepped toward balance and the mean step | about 7 min |
+| convert | `benches/convert.sp`, `scripts/convert.tcl` | twelve conversions of the whole slice at {fs}: inputs 1/16 LSB and 1.5 LSB inside full scale and 0.4 mV above transitions at several bits; code error, margin and power | 8.7 to 10 min, 6.1 min at 30 MS/s |
+| wakeup | `benches/wakeup.sp`, `scripts/wakeup.tcl` | reset, a slow ramp through the 128 calibration cycles, 1 us power-down, wake; missing codes and both ready counts | 50 min (over the 45-minute cap) |
+| standby | `benches/standby.sp`, `scripts/standby.tcl`, `scripts/standby_nodes.tcl` | three conversions, then 155 us of power-down at 70 C, the clock running through its first 5 us and last 10 us; largest 1 us average of the supply current, and the sar_logic gate nodes between 0.3 and 1.5 V at its end | 11.4 min |
+| offset | `benches/offset.sp`, `benches/slot_timing.spice`, `scripts/trip.tcl` | comparator and loop behind a stand-in of the cdac's own devices, with the slot pulses of the core at the corner; cold start from both C_cal plates at 0 V with the reset held through power-down; trip points at the ADC input with the loop frozen before calibration, after 128 cycles, and 16 and 32 cycles after a 100 us power-down | about 59 s a sample (78 min for all 80) |
+| trip | `benches/trip.sp`, `scripts/nominal_trip.tcl` | comparator behind the real cdac, loaded by the real sar_logic; MSB decisions on a slow ramp, the nominal trip point | 1.0 to 1.2 min |
+| overload | `benches/overload.sp`, `scripts/overload.tcl` | as offset, without mismatch: 100 conversions at twice full scale, then the trip point; trip points after +1 and -1 LSB residues | 1.5 to 1.6 min |
+| loop | `benches/loop.sp`, `scripts/loop.tcl` | two whole cores (cdac, comparator, sar_logic) with C_cal set 10 mV off either way, six conversions each; conversions that stepped toward balance and the mean step | 3.9 to 6.2 min |
 
 The whole slice costs about 25 s of CPU a conversion at tt with the sequencer
 as kit-cell transistors, and about 14 s with the sequencer in d_cosim, where
@@ -181,7 +184,12 @@ three codes at tt, so it stays at its default. The standby record holds the
 clock low through 140 us of its power-down, which took its CPU from about
 60 minutes to about 9.
 
-@CPUTOTAL@
+That CI run took 58 minutes and 205 CPU-minutes in all, faults and the
+comparator's own configuration included. This is over the plan's budget of
+180 CPU-minutes, and the wakeup record alone is over the 45-minute cap for
+one run, so a 2-core machine would need about 105 minutes. The offset deck
+(59 s a sample against 25) and the wakeup record are the two to cut first,
+see `signoff/pending`.
 
 Block benches, run by hand while designing (schematic, tt unless named; `make block` runs them at any corner):
 
