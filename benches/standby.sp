@@ -58,13 +58,13 @@ cready ready 0 20f
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(pd) i(vvdd) v(clk)
+save v(pd) i(vvdd)
 run
 let supply = -i(vvdd)
 wrdata standby.txt v(pd) supply
 .endc
 
-* every inner sar_logic node at the end of the record, for the mid-rail check
+* every inner sar_logic gate node at the end of the record, for the mid-rail check
 .include build/standby/sar_logic_nodes.spice
 
 .end

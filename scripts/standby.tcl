@@ -22,7 +22,7 @@ proc standby::node_values {paths names} {
         foreach column $header value $row {
             if {$column eq "last"} continue
             if {![regexp {^node_(\d+)$} $column -> index]} { error "$path: unexpected column $column" }
-            if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} { error "$path: '$value' is not a number" }
+            if {![waves::is_number $value]} { error "$path: '$value' is not a number" }
             if {$index < 1 || $index > [llength $names]} { error "$path: node_$index has no name" }
             dict set values [lindex $names [expr {$index - 1}]] $value
         }

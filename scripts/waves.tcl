@@ -2,6 +2,11 @@
 
 namespace eval waves {}
 
+# a plain decimal or exponent number, as wrdata writes it (no nan or inf)
+proc waves::is_number {text} {
+    return [regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]
+}
+
 # wrdata file with one shared time column (set wr_singlescale, set wr_vecnames)
 proc waves::read {path} {
     if {![file readable $path]} { error "no waveform file $path" }
@@ -13,13 +18,12 @@ proc waves::read {path} {
     if {[lindex $names 0] ne "time"} { error "$path does not start with a time column" }
     set width [llength $names]
     foreach name $names { set column($name) {} }
-    set number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
     set row 1
     foreach line [lrange $lines 1 end] {
         incr row
         if {[llength $line] != $width} { error "$path line $row has [llength $line] values, not $width" }
         foreach name $names value $line {
-            if {![regexp $number $value]} { error "$path line $row: '$value' is not a number" }
+            if {![is_number $value]} { error "$path line $row: '$value' is not a number" }
             lappend column($name) $value
         }
     }
