@@ -249,7 +249,10 @@ says plainly that none does yet; open cases are also rows of
 Cases run outside CI
 --------------------
 
-These cases are make targets, run by hand once and not part of CI.
+These cases are make targets, run by hand once and not part of CI. Every
+figure below is schematic, from hand runs on 2026-12-20 with ``make block``
+(the review decks on commit 8282b63 and later commits of the same decks,
+the V_cal sweep on 8493d03).
 
 .. list-table::
    :header-rows: 1
@@ -289,7 +292,10 @@ Each block's shortest bench was run once at crossings of the locked ranges:
 ss_cold_hv (ss, 1.98 V, -10 C, high passives), ff_hot_lv (ff, 1.62 V, 70 C,
 low passives), ss_rc_low (ss, 1.62 V, 70 C, low passives), ff_rc_high (ff,
 1.98 V, 70 C, high passives) and, for the cdac, ff_cold (ff, 1.98 V, -10 C).
-They are defined in ``scripts/block.tcl`` and run with ``make block``.
+They are defined in ``scripts/block.tcl`` and run with ``make block``. All
+figures are schematic, from hand runs on 2026-12-20: the cdac's on commit
+361404e, the comparator's on 8493d03 (before the drawing resized it), and
+sar_logic's on 7f34718 and, for its calibration window, e7219f6.
 
 .. list-table::
    :header-rows: 1

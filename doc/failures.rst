@@ -1,7 +1,12 @@
 Design failures
 ===============
 
-Each failure met while building the slice, with its cause and the fix.
+Each failure met while building the slice, with its cause and the fix. The
+figures come from the bench each entry names, simulated on the schematic
+unless the entry says the drawing was extracted. Entries up to "Offset deck
+too slow" are from the runs of the first landing (up to commit 565e38c,
+slow corners then at 1.8 V); the later entries are from hand runs and
+``signoff sim`` runs of 2026-12-20 on the second and third cuts.
 
 Sequencer would not elaborate
 -----------------------------
@@ -528,3 +533,10 @@ schematic, and the conversions at ss_cold and ss_hot did not end before the
 next clock edge. The slice therefore keeps the comparator's schematic with
 its estimated wire loads until a compact drawing exists, and the drawing is
 judged on its own in ``signoff/comparator.toml``.
+
+Looser reltol changed codes
+---------------------------
+
+To save CPU the convert deck was run at tt with ``reltol=2e-3``. Three of its
+twelve codes changed against the default (code error 2 LSB against 1), so
+the whole-core decks keep the default reltol.
