@@ -87,10 +87,12 @@ schematic in LVS, less the estimated wire loads that the drawing replaces.
 Its extraction carries 1290 fF of wiring, with 17.6 fF on each StrongARM
 output and 28 fF on each preamplifier output against 1 and 2 fF estimated,
 so the extracted comparator decides 1 mV in 2.04 ns at tt and 3.02 ns at
-ss_cold (`benches/comparator_speed_drawn.sp`). Its trip point is 0.754 mV at
-tt and 1.254 mV at ff_hot, and at ss_cold and ss_hot the trip deck reads an
-unresolved decision. In the slice, with the second cut of sar_logic, it left a
-margin of 4.66 ns at tt. A
+ss_cold (`benches/comparator_speed_drawn.sp`, extracted layout of commit
+e18a7eb). Its trip point is 0.754 mV at tt and 1.254 mV at ff_hot, and at
+ss_cold and ss_hot the trip deck reads an unresolved decision (`signoff sim
+signoff/comparator.toml trip`, same commit). In the slice, with the second
+cut of sar_logic, it left a margin of 4.66 ns at tt (convert, extracted
+comparator, commit 221fe3d). A
 compact drawing with local wiring of the StrongARM is the next step, and
 until then the slice keeps the schematic.
 
