@@ -3,7 +3,7 @@
 .include build/xschem/comparator.spice
 
 .param lsb=12.5m
-.param span=7.5m steps=30 spanu=40m stepsu=32
+.param span=7.5m steps=30 spanu=48m stepsu=40
 .param tcyc=20n tgrid=5n tpd=100u
 
 .include benches/slot_timing.spice
@@ -37,7 +37,7 @@ vshare share 0 pulse(0 1 {start+tshare} 0.1n 0.1n {wshare-0.1n} {tcyc} {count})
 * trip-point ramp with the loop frozen, one decision on every grid point
 .subckt tripramp tsw vd latch mark params: start=0 span=10m steps=64
 vtsw tsw 0 pwl(0 0 {start-60n} 0 {start-59.9n} 1 {start-40n} 1 {start-39.9n} 0)
-vvd vd 0 pwl(0 0 {start-20n} 0 {start-19.9n} {-span} {start+steps*tgrid} {span} {start+steps*tgrid+0.1n} 0)
+vvd vd 0 pwl(0 0 {start-20n} 0 {start-19.9n} {-span} {start} {-span} {start+steps*tgrid} {span} {start+steps*tgrid+0.1n} 0)
 vlatch latch 0 pulse(0 1 {start+tgrid-2.6n} 0.1n 0.1n 2.7n {tgrid} {steps})
 vmark mark 0 pwl(0 0 {start} 0 {start+0.1n} 1 {start+steps*tgrid} 1 {start+steps*tgrid+0.1n} 2)
 .ends
@@ -129,9 +129,9 @@ xdut vdd vss topp topn vcmt latch cal share clr pd outp outn comparator
 cop outp 0 10f
 con outn 0 10f
 
-* Balanced StrongARM decisions need trtol=1 to stay monotonic along a ramp,
-* and with it reltol can be loosened to save Newton iterations.
-.option trtol=1 reltol=2e-3
+* Balanced StrongARM decisions need trtol=1 to stay monotonic along a ramp.
+* reltol stays at its default: 2e-3 moved trip points at ff_hot by up to 5 mV.
+.option trtol=1
 .tran 5n {tend} 0 100n
 
 .control

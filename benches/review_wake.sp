@@ -153,9 +153,9 @@ xdut vdd vss topp topn vcmt latch cal share clr pd outp outn comparator
 cop outp 0 10f
 con outn 0 10f
 
-* Balanced StrongARM decisions need trtol=1 to stay monotonic along a ramp,
-* and with it reltol can be loosened to save Newton iterations.
-.option trtol=1 reltol=2e-3
+* Balanced StrongARM decisions need trtol=1 to stay monotonic along a ramp.
+* reltol stays at its default: 2e-3 moved trip points at ff_hot by up to 5 mV.
+.option trtol=1
 .tran 5n {tend} 0 100n
 
 .control

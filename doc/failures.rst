@@ -540,3 +540,35 @@ Looser reltol changed codes
 To save CPU the convert deck was run at tt with ``reltol=2e-3``. Three of its
 twelve codes changed against the default (code error 2 LSB against 1), so
 the whole-core decks keep the default reltol.
+
+Loop step too large with a 1.37 pF C_cal
+----------------------------------------
+
+With C_s at the kit's smallest MIM, a C_cal of 26 x 26 um gave a loop step
+of 0.86 to 1.07 mV at the ADC input (loop deck, schematic), against 0.3 to
+0.7 mV. C_cal is now 36 x 36 um (2.65 pF a side), which lowers the step by the
+ratio of the capacitances without narrowing the correction range: 0.48 mV at
+tt and 0.57 mV at ff_hot (loop deck, schematic). The larger C_cal loads vcmt
+during the clear after a reset in power-down, so vcmt reaches 95 % after about
+700 ns at tt instead of 420 ns, and the vcmt replica in sar_logic went from 400
+to 680 um of res_high_po (772 ns at tt, 917 ns at ss_cold, 618 ns at ff_hot,
+each later than the 95 % point).
+
+Uncalibrated ramp too short on one side
+---------------------------------------
+
+The trip ramps of the offset deck started their slope 20 ns before the first
+decision, so a ramp of +-40 mV was judged only from -29 to +40 mV. At ff_hot
+sample 4 the uncalibrated trip point lay below that, and the sample gave no
+value for any figure. The ramp now holds -span until its first decision, and
+the uncalibrated ramp spans +-48 mV in 40 steps.
+
+Loose reltol moved the offset deck's trip points
+------------------------------------------------
+
+The offset, overload and review decks ran with ``reltol=2e-3`` to save Newton
+iterations. At ff_hot, sample 8 read an uncalibrated offset of -8.4 mV and a
+cold-start offset of -2.75 mV with it, against -3.6 mV and 0.25 mV at the
+default reltol, at 3e-4 and at 1e-4 (the same deck cut after the cold-start
+ramp, about 38 s of CPU at 2e-3 and 50 s at the default). The decks now keep
+the default reltol.

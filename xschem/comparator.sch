@@ -96,9 +96,9 @@ C {sky130_fd_pr/nfet_01v8.sym} 1900 -480 0 0 {name=Msharep L=0.15 W=0.42 nf=1 mu
 C {sky130_fd_pr/nfet_01v8.sym} 2200 -480 0 0 {name=Msharen L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -320 0 0 {name=Mclearp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 -320 0 0 {name=Mclearn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 -160 0 0 {name=Ccalp model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 -160 0 0 {name=Ccaln model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
-T {C_cal of 1.37 pF gives a step near 0.6 mV at the input} 2300 -170 0 0 0.35 0.35 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 -160 0 0 {name=Ccalp model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 -160 0 0 {name=Ccaln model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
+T {C_cal of 2.65 pF: a loop step of 0.45 to 0.57 mV at the ADC input} 2300 -170 0 0 0.35 0.35 {}
 C {devices/lab_pin.sym} -1180 -670 0 1 {name=l1 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} -1220 -700 0 0 {name=l2 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} -1180 -730 0 1 {name=l3 sig_type=std_logic lab=vdd}
