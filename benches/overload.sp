@@ -19,16 +19,18 @@
 .param tcalend={tslot+wdec+gcalf}
 
 * sequence: clear, 64 cycles with alternating 1 LSB residues, 100 overload
-* cycles, ramp; then clear, 32 cycles with +1 LSB, ramp, one more, ramp, and
-* the same with -1 LSB. A noiseless loop stops where the shorted decision no
-* longer resolves in the slot, so both halves start from the same clear and
-* approach from the same side. Ramps after consecutive cycles catch both
-* phases of a loop that still dithers, and their mean is the trip point.
+* cycles, ramp; then clear, 64 alternating cycles, ramp, 160 alternating cycles
+* with the share held off while a bench current walks C_cal down and then up
+* through the balance point, ramp. A noiseless loop only dithers within a step
+* of its balance, so the residue memory is read from the shorted decisions of
+* the walk instead: the C_cal imbalance at which they turn over after +1 LSB
+* residues against that after -1 LSB residues. The ramps before and after the
+* walk give the trip-point shift per volt of C_cal imbalance.
 .param tclr=300n
 .param c0={tclr+100n} c1={c0+64*tcyc} r1={c1+100*tcyc+100n}
-.param k2={r1+steps*tgrid+100n} c2={k2+tclr+100n} r2={c2+32*tcyc+100n} c3={r2+steps*tgrid+100n} r3={c3+tcyc+100n}
-.param k4={r3+steps*tgrid+100n} c4={k4+tclr+100n} r4={c4+32*tcyc+100n} c5={r4+steps*tgrid+100n} r5={c5+tcyc+100n}
-.param tend={r5+steps*tgrid+100n}
+.param k2={r1+steps*tgrid+100n} c2={k2+tclr+100n} ra={c2+64*tcyc+100n}
+.param s1={ra+steps*tgrid+100n} rb={s1+160*tcyc+100n}
+.param tend={rb+steps*tgrid+100n}
 
 * calibration cycles: sample, residue of size LSB, bit decision, short, slot
 * decision, share. alternate=1 flips the sign of the residue every cycle.
@@ -55,35 +57,38 @@ vmark mark 0 pwl(0 0 {start} 0 {start+0.1n} 1 {start+steps*tgrid} 1 {start+steps
 
 xconverge tsw1 res1 lat1 cal1 dec1 sh1 calcycles start={c0} count=64 size=1 alternate=1
 xover tsw2 res2 lat2 cal2 dec2 sh2 calcycles start={c1} count=100 size={over}
-xplus tsw3 res3 lat3 cal3 dec3 sh3 calcycles start={c2} count=32 size=1
-xplus1 tsw4 res4 lat4 cal4 dec4 sh4 calcycles start={c3} count=1 size=1
-xminus tsw5 res5 lat5 cal5 dec5 sh5 calcycles start={c4} count=32 size=-1
-xminus1 tsw6 res6 lat6 cal6 dec6 sh6 calcycles start={c5} count=1 size=-1
+xsettle tsw3 res3 lat3 cal3 dec3 sh3 calcycles start={c2} count=64 size=1 alternate=1
+xwalk tsw4 res4 lat4 cal4 dec4 sh4 calcycles start={s1} count=160 size=1 alternate=1
 xrampover tsw7 vd7 lat7 mk7 tripramp start={r1} span={span} steps={steps}
-xrampplus tsw8 vd8 lat8 mk8 tripramp start={r2} span={fine} steps={steps}
-xrampplus1 tsw9 vd9 lat9 mk9 tripramp start={r3} span={fine} steps={steps}
-xrampminus tsw10 vd10 lat10 mk10 tripramp start={r4} span={fine} steps={steps}
-xrampminus1 tsw11 vd11 lat11 mk11 tripramp start={r5} span={fine} steps={steps}
+xrampbefore tsw8 vd8 lat8 mk8 tripramp start={ra} span={fine} steps={steps}
+xrampafter tsw9 vd9 lat9 mk9 tripramp start={rb} span={fine} steps={steps}
+
+* The walk: C_cal imbalance down by about 16 mV for 32 cycles, then up by
+* about 32 mV over 128, whose decisions are recorded; 16.6 nA into 2.65 pF
+.param idrift=16.6n
+iwalk xdut.caln xdut.calp pwl(0 0 {s1} 0 {s1+0.1n} {-2*idrift} {s1+32*tcyc} {-2*idrift}
++ {s1+32*tcyc+0.1n} {idrift} {s1+160*tcyc} {idrift} {s1+160*tcyc+0.1n} 0)
+vrecord record 0 pulse(0 1 {s1+32*tcyc+tslot+wdec+0.5n} 0.1n 0.1n {tcyc+0.7n-tslot-wdec} {tcyc} 128)
+bwalk walk 0 v = v(record)*v(res4)
+bcal_imbalance imbalance 0 v = v(xdut.calp) - v(xdut.caln)
 
 * top plates at vcmt through each clear
-vtswclear tsw0 0 pwl(0 1 {tclr} 1 {tclr+0.1n} 0 {k2} 0 {k2+0.1n} 1 {k2+tclr} 1 {k2+tclr+0.1n} 0
-+ {k4} 0 {k4+0.1n} 1 {k4+tclr} 1 {k4+tclr+0.1n} 0)
-vclr clrs 0 pwl(0 {vdd} {tclr} {vdd} {tclr+0.1n} 0 {k2} 0 {k2+0.1n} {vdd} {k2+tclr} {vdd} {k2+tclr+0.1n} 0
-+ {k4} 0 {k4+0.1n} {vdd} {k4+tclr} {vdd} {k4+tclr+0.1n} 0)
+vtswclear tsw0 0 pwl(0 1 {tclr} 1 {tclr+0.1n} 0 {k2} 0 {k2+0.1n} 1 {k2+tclr} 1 {k2+tclr+0.1n} 0)
+vclr clrs 0 pwl(0 {vdd} {tclr} {vdd} {tclr+0.1n} 0 {k2} 0 {k2+0.1n} {vdd} {k2+tclr} {vdd} {k2+tclr+0.1n} 0)
 vpd pds 0 0
 
 * bench controls, summed over the blocks
-btsw tsws 0 v = {vdd}*(v(tsw0)+v(tsw1)+v(tsw2)+v(tsw3)+v(tsw4)+v(tsw5)+v(tsw6)+v(tsw7)+v(tsw8)+v(tsw9)+v(tsw10)+v(tsw11))
-bvd vd 0 v = {lsb}*(v(res1)+v(res2)+v(res3)+v(res4)+v(res5)+v(res6)) + v(vd7)+v(vd8)+v(vd9)+v(vd10)+v(vd11)
-blatch latchs 0 v = {vdd}*(v(lat1)+v(lat2)+v(lat3)+v(lat4)+v(lat5)+v(lat6)+v(lat7)+v(lat8)+v(lat9)+v(lat10)+v(lat11))
-bcal cals 0 v = {vdd}*(v(cal1)+v(cal2)+v(cal3)+v(cal4)+v(cal5)+v(cal6))
-bshare shares 0 v = {vdd}*(v(sh1)+v(sh2)+v(sh3)+v(sh4)+v(sh5)+v(sh6))*u(v(resolved)-0.5)
+btsw tsws 0 v = {vdd}*(v(tsw0)+v(tsw1)+v(tsw2)+v(tsw3)+v(tsw4)+v(tsw7)+v(tsw8)+v(tsw9))
+bvd vd 0 v = {lsb}*(v(res1)+v(res2)+v(res3)+v(res4)) + v(vd7)+v(vd8)+v(vd9)
+blatch latchs 0 v = {vdd}*(v(lat1)+v(lat2)+v(lat3)+v(lat4)+v(lat7)+v(lat8)+v(lat9))
+bcal cals 0 v = {vdd}*(v(cal1)+v(cal2)+v(cal3)+v(cal4))
+bshare shares 0 v = {vdd}*(v(sh1)+v(sh2)+v(sh3))*u(v(resolved)-0.5)
 
 * simulated temperature, read once by the control section
 btemperature temperature 0 v = temper
 
 * mark is odd during ramp k (2k-1) and even between ramps
-bmark mark 0 v = v(mk7)+v(mk8)+v(mk9)+v(mk10)+v(mk11)
+bmark mark 0 v = v(mk7)+v(mk8)+v(mk9)
 
 * Bench logic, outside the slice: sar_logic shares only a decision that has
 * resolved by the end of the slot latch, so the hold follows the outputs while
@@ -91,9 +96,12 @@ bmark mark 0 v = v(mk7)+v(mk8)+v(mk9)+v(mk10)+v(mk11)
 * These behavioural sources and the switch only read outp and outn and gate the
 * bench's share pulse, so nothing ideal sits in the slice's analog path.
 bdecided decided 0 v = 0.5 + 0.5*tanh(20*(abs(v(outp) - v(outn)) - {vdd/2}))
-bstrobe strobe 0 v = v(dec1)+v(dec2)+v(dec3)+v(dec4)+v(dec5)+v(dec6)
+bstrobe strobe 0 v = v(dec1)+v(dec2)+v(dec3)+v(dec4)
 sstrobe decided resolved strobe 0 strobesw
 chold resolved 0 0.1p
+bsign sign 0 v = tanh(20*(v(outp) - v(outn))/{vdd})
+ssign sign held strobe 0 strobesw
+cheld held 0 0.1p
 .model strobesw sw vt=0.5 vh=0.05 ron=100 roff=1e13
 
 * controls through 50 ohm
@@ -154,16 +162,16 @@ if v(temperature) > 30
   alterparam hot=1
   reset
 end
-save v(mark) v(vd) v(outp) v(outn)
+save v(mark) v(vd) v(outp) v(outn) v(walk) v(held) v(imbalance)
 run
-linearize v(mark) v(vd) v(outp) v(outn)
+linearize v(mark) v(vd) v(outp) v(outn) v(walk) v(held) v(imbalance)
 set src = $curplot
 set wr_singlescale
 set wr_vecnames
 unset appendwrite
 
 * one block per ramp, each in its own plot so wrdata sees the slice length
-foreach ramp 1 2 3 4 5
+foreach ramp 1 2 3
   let first = mean(v(mark) lt 2*$ramp - 1.5)*length(v(mark))
   let last = mean(v(mark) lt 2*$ramp - 0.5)*length(v(mark)) - 1
   setplot new
@@ -172,10 +180,21 @@ foreach ramp 1 2 3 4 5
   let vd = {$src}.v(vd)[{$src}.first, {$src}.last]
   let outp = {$src}.v(outp)[{$src}.first, {$src}.last]
   let outn = {$src}.v(outn)[{$src}.first, {$src}.last]
-  wrdata overload_trip.txt ramp vd outp outn
+  let imbalance = {$src}.v(imbalance)[{$src}.first, {$src}.last]
+  wrdata overload_trip.txt ramp vd outp outn imbalance
   set appendwrite
   unset wr_vecnames
   setplot $src
 end
+
+* the walk: residue sign while a decision is recorded, held decision, imbalance
+setplot new
+let time = {$src}.time
+let walk = {$src}.v(walk)
+let decision = {$src}.v(held)
+let imbalance = {$src}.v(imbalance)
+set wr_vecnames
+unset appendwrite
+wrdata overload_walk.txt walk decision imbalance
 .endc
 .end
