@@ -572,3 +572,16 @@ cold-start offset of -2.75 mV with it, against -3.6 mV and 0.25 mV at the
 default reltol, at 3e-4 and at 1e-4 (the same deck cut after the cold-start
 ramp, about 38 s of CPU at 2e-3 and 50 s at the default). The decks now keep
 the default reltol.
+
+Residue split resolved only to the loop's dither
+------------------------------------------------
+
+The overload deck first placed the trip points after +1 and -1 LSB residues
+by letting the noiseless loop settle and ramping twice. The loop stops
+anywhere within a step of its balance, so the split read 0 or about half a
+step (0 to 0.55 mV after the step was lowered) whatever the memory was. The
+deck now holds the share off and walks C_cal through the shorted decision's
+turnover with a bench current, with the residue sign alternating each cycle,
+and refers the difference of the two turnovers to the ADC input by the shift
+of two trip-point ramps taken 16 mV of imbalance apart. At tt this reads
+0.03 mV.
