@@ -5,6 +5,13 @@ set root [pwd]
 set build $root/build/layout
 file mkdir $build/cells
 
+# poly resistor lengths, as in the schematic
+set rbias_length 105
+set rdiv_length 48
+set rdeg_length 40
+set rload_length 30
+set rrep_length 30
+
 # Generated device cells are written under build/ so that their shapes can be read back.
 cellname rename (UNNAMED) comparator
 load comparator
@@ -18,7 +25,7 @@ proc grid {v} {
     return [expr {round($v * 200.0) / 200.0}]
 }
 
-# move the selection so that its box corner (x1, y) lands on the grid point (x, y)
+# move the selection so that its box corner (x1, y1) lands on the grid point (x, y)
 proc move_corner {x1 y1 x y} {
     set dx [grid [expr {$x - $x1}]]
     set dy [grid [expr {$y - $y1}]]
@@ -27,7 +34,8 @@ proc move_corner {x1 y1 x y} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
@@ -87,9 +95,10 @@ proc bounds {found} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# Places a generated cell with its left edge at x and its top at y.
-# Returns the offset and the mirror flag that map the cell's own coordinates into the top cell.
-proc place {inst generator params x y {mirror 0} {flip 0}} {
+# Places a generated cell with its left edge, right edge or centre (xside) at x and its top or
+# bottom (yside) at y. Returns the offset and the flags that map the cell's own coordinates
+# into the top cell.
+proc place {inst generator params x xside y yside {mirror 0} {flip 0}} {
     box values 0 0 0 0
     magic::gencell sky130::$generator $inst {*}$params
     select cell $inst
@@ -105,7 +114,17 @@ proc place {inst generator params x y {mirror 0} {flip 0}} {
         upsidedown
     }
     lassign [box values] bx1 by1 bx2 by2
-    move_corner $bx1 $by2 $x $y
+    set width [expr {$bx2 - $bx1}]
+    switch $xside {
+        left {set left $x}
+        right {set left [expr {$x - $width}]}
+        center {set left [expr {$x - $width / 2.0}]}
+    }
+    if {$yside eq "top"} {
+        move_corner $bx1 $by2 $left $y
+    } else {
+        move_corner $bx1 $by1 $left $y
+    }
     lassign [box values] bx1 by1 bx2 by2
     select clear
     return [dict create found $found x1 $bx1 y1 $by1 x2 $bx2 y2 $by2 \
@@ -151,67 +170,117 @@ proc ring_side {cell} {
     return [lindex $sides end]
 }
 
-# A tap is a via1 at a terminal, later joined by a vertical met2 to its net's track.
-set taps {}
+# rows and channels
 
-proc tap {net x y} {
-    global taps
-    via1 $x $y
-    lappend taps [list $net [grid $x] [grid $y]]
+# Every row faces one channel, its near one. A row between two channels sends the nets
+# of its near channel there and all others to the far one.
+set rows [dict create]
+set channel_nets [dict create]
+set row ""
+
+proc row {name orient y near {far ""}} {
+    global rows row
+    dict set rows $name [dict create orient $orient y $y near $near far $far \
+        offset 0.0 last "" cursor 0.0 top -1e9 bottom 1e9 right -1e9 left 1e9 rails {} \
+        lastleft "" lastright ""]
+    set row $name
 }
 
-# row of devices
-set cursor 0.0
-set row_top 0.0
-set last_kind ""
-set last_gate_right 0
+proc use_row {name} {
+    global row
+    set row $name
+}
 
-# Left edge of the next device. Separate n-wells need 1.27 um; a gate brought out into the
-# gap needs 0.8 um, and two gates facing each other 1.5 um.
-proc next_x {kind gate_left} {
-    global cursor last_kind last_gate_right
-    if {$last_kind eq ""} {
-        return $cursor
+proc rget {key} {
+    global rows row
+    return [dict get $rows $row $key]
+}
+
+proc rset {key value} {
+    global rows row
+    dict set rows $row $key $value
+}
+
+# channel and device end (top or bottom) for a net of the current row
+proc route {net} {
+    global channel_nets
+    set near_end [expr {[rget orient] eq "down" ? "top" : "bottom"}]
+    set far_end [expr {$near_end eq "top" ? "bottom" : "top"}]
+    if {[dict exists [rget rails] $net]} {
+        return [list [dict get [rget rails] $net] $far_end]
     }
-    if {$kind eq "p" && $last_kind eq "p"} {
+    if {[rget far] eq "" || $net in [dict get $channel_nets [rget near]]} {
+        return [list [rget near] $near_end]
+    }
+    return [list [rget far] $far_end]
+}
+
+proc end_y {r end inset} {
+    lassign $r x1 y1 x2 y2
+    return [expr {$end eq "top" ? $y2 - $inset : $y1 + $inset}]
+}
+
+# A tap is a via1 at a terminal, later joined by a vertical met2 to its net's track.
+set taps {}
+set straps {}
+
+proc tap {channel net x y} {
+    global taps
+    via1 $x $y
+    lappend taps [list $channel $net [grid $x] [grid $y]]
+}
+
+proc grow {cell} {
+    rset top [expr {max([rget top], [dict get $cell y2])}]
+    rset bottom [expr {min([rget bottom], [dict get $cell y1])}]
+    rset right [expr {max([rget right], [dict get $cell x2])}]
+    rset left [expr {min([rget left], [dict get $cell x1])}]
+}
+
+proc kind {spec} {
+    lassign $spec what inst generator
+    set generator [uplevel #0 [list subst $generator]]
+    if {$what eq "res" || $what eq "mim"} {
+        return n
+    }
+    return [expr {[string match *pfet* $generator] ? "p" : "n"}]
+}
+
+# Space between two devices. Separate n-wells need 1.27 um; a gate brought out into the gap
+# needs 0.8 um.
+proc gap {kind last gate} {
+    if {$kind eq "p" && $last eq "p"} {
         set gap 1.4
-    } elseif {$kind ne $last_kind} {
+    } elseif {$kind ne $last} {
         set gap 1.0
     } else {
         set gap 0.7
     }
-    if {$gate_left && $last_gate_right} {
-        set gap [expr {max($gap, 1.5)}]
-    } elseif {$gate_left || $last_gate_right} {
+    if {$gate} {
         set gap [expr {max($gap, 0.8)}]
     }
-    return [expr {$cursor + $gap}]
+    return $gap
 }
 
-# Extra room between blocks, so that the gate verticals at a block's edge do not load one
-# half of the next block's pair more than the other.
-proc space {width} {
-    global cursor
-    set cursor [expr {$cursor + $width}]
-}
-
-proc advance {cell kind gate_right} {
-    global cursor row_top last_kind last_gate_right
-    set cursor [dict get $cell x2]
-    set row_top [expr {max($row_top, [dict get $cell y2])}]
-    set last_kind $kind
-    set last_gate_right $gate_right
-}
-
-# MOSFET: stripes lists the nets of the diffusion stripes from left to right.
-proc mos {inst generator w l nf stripes gate body {mirror 0}} {
-    global cursor
-    set params [list w $w l $l nf $nf guard 1 topc 0 botc 1 viagl 0 viagr 100 viagt 0 viagb 0]
-    set kind [expr {[string match *pfet* $generator] ? "p" : "n"}]
-    set cell [place $inst $generator $params [next_x $kind [expr {!$mirror}]] 0.0 $mirror]
+# MOSFET: stripes lists the nets of the diffusion stripes from left to right, before mirroring.
+# The gate contact goes to the end away from the stripes' vias.
+proc mos {inst generator w l nf stripes gate body mirror x xside} {
     if {$mirror} {
         set stripes [lreverse $stripes]
     }
+    set ends [lsort -unique [lmap net $stripes {
+        expr {[dict exists [rget rails] $net] ? [continue] : [lindex [route $net] 1]}
+    }]]
+    if {[llength $ends] != 1} {
+        error "$inst: stripes go to both ends"
+    }
+    set up [expr {[rget orient] eq "up"}]
+    set gate_end [expr {$ends eq "top" ? "bottom" : "top"}]
+    # the generator's bottom is the row's bottom unless the device is flipped
+    set bottom_contact [expr {($gate_end eq "bottom") != $up}]
+    set params [list w $w l $l nf $nf guard 1 topc [expr {!$bottom_contact}] botc $bottom_contact \
+        viagl 0 viagr 100 viagt 0 viagb 0]
+    set cell [place $inst $generator $params $x $xside [rget y] [expr {$up ? "bottom" : "top"}] $mirror $up]
 
     # source and drain
     set contacts [concat [layer_rects $cell ndiffc] [layer_rects $cell pdiffc]]
@@ -219,60 +288,314 @@ proc mos {inst generator w l nf stripes gate body {mirror 0}} {
     if {[llength $contacts] != [llength $stripes]} {
         error "$inst: [llength $contacts] stripes drawn, [llength $stripes] nets given"
     }
+    global straps
+    set joined [dict create]
     foreach r $contacts net $stripes {
+        lassign [route $net] channel end
         lassign $r x1 y1 x2 y2
-        tap $net [expr {($x1 + $x2) / 2.0}] [expr {$y2 - 0.1}]
+        if {$net in $straps && [llength [lsearch -all $stripes $net]] > 1} {
+            dict lappend joined $net [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
+            continue
+        }
+        tap $channel $net [expr {($x1 + $x2) / 2.0}] [end_y $r $end 0.1]
+    }
+
+    # Stripes of one net join on met2 across the device and leave it once, so that fewer
+    # verticals run side by side in the channel.
+    # The narrower strap lies nearer the channel, so that the wider one's vertical passes it.
+    set order [lsort -real -index 1 [lmap {net found} $joined {
+        list $net [expr {[lindex $found end 0] - [lindex $found 0 0]}]
+    }]]
+    set depth 0.9
+    foreach item $order {
+        set net [lindex $item 0]
+        set found [dict get $joined $net]
+        lassign [route $net] channel end
+        set y [end_y [list 0 [lindex $found 0 1] 0 [lindex $found 0 2]] $end $depth]
+        foreach stripe $found {
+            via1 [lindex $stripe 0] $y
+        }
+        rect m2 [lindex $found 0 0] [expr {$y - 0.16}] [lindex $found end 0] [expr {$y + 0.16}]
+        set x [lindex [lindex [expr {$mirror ? [lreverse $found] : $found}] 0] 0]
+        lappend ::taps [list $channel $net [grid $x] [grid $y]]
+        set depth [expr {$depth + 1.2}]
     }
 
     # gate, brought out beside the device
     set pads [layer_rects $cell polycont]
-    set py1 [lindex $pads 0 1]
-    set py2 [lindex $pads 0 3]
-    set py [expr {($py1 + $py2) / 2.0}]
+    set py [expr {([lindex $pads 0 1] + [lindex $pads 0 3]) / 2.0}]
     if {$mirror} {
         set gx [expr {[dict get $cell x2] + 0.5}]
-        set px [lindex $pads 0 0]
         rect m1 [lindex $pads 0 0] [expr {$py - 0.115}] [expr {$gx + 0.13}] [expr {$py + 0.115}]
     } else {
         set gx [expr {[dict get $cell x1] - 0.5}]
         rect m1 [expr {$gx - 0.13}] [expr {$py - 0.115}] [lindex $pads end 2] [expr {$py + 0.115}]
     }
-    tap $gate $gx $py
+    tap [lindex [route $gate] 0] $gate $gx $py
 
     # body, from the guard ring side that carries metal
-    lassign [ring_side $cell] x1 y1 x2 y2
-    tap $body [expr {($x1 + $x2) / 2.0}] [expr {$y2 - 0.4}]
-
-    advance $cell $kind $mirror
+    lassign [route $body] channel end
+    set r [ring_side $cell]
+    tap $channel $body [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}] [end_y $r $end 0.4]
+    grow $cell
     return $cell
 }
 
-# Poly resistor, drawn as a snake and turned upside down so that both heads face the channel.
-proc res {inst generator w l nx a b {mirror 0}} {
-    global cursor
+# Poly resistor, drawn as a snake with both heads toward its channel.
+proc res {inst generator w l nx a b mirror x xside} {
+    if {$mirror} {
+        lassign [list $b $a] a b
+    }
+    set up [expr {[rget orient] eq "up"}]
     set params [list w $w l $l nx $nx snake 1 guard 1 viagl 0 viagr 100 viagt 0 viagb 0]
-    set cell [place $inst $generator $params [next_x n 0] 0.0 $mirror 1]
+    set cell [place $inst $generator $params $x $xside [rget y] [expr {$up ? "bottom" : "top"}] $mirror [expr {!$up}]]
     set heads [layer_rects $cell xpolycontact]
     foreach r [list [lindex $heads 0] [lindex $heads end]] net [list $a $b] {
+        lassign [route $net] channel end
         lassign $r x1 y1 x2 y2
         set x [expr {($x1 + $x2) / 2.0}]
-        set y [expr {$y2 - 0.45}]
+        set y [end_y $r $end 0.45]
         rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
         rect m1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-        tap $net $x $y
+        tap $channel $net $x $y
     }
-    lassign [ring_side $cell] x1 y1 x2 y2
-    tap vss [expr {($x1 + $x2) / 2.0}] [expr {$y2 - 0.4}]
-    advance $cell n 0
+    lassign [route vss] channel end
+    set r [ring_side $cell]
+    tap $channel vss [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}] [end_y $r $end 0.4]
+    grow $cell
     return $cell
 }
+
+# Snake segment that extracts to the given length: Magic counts the bends of the kit's snake
+# against the segments, by an amount fitted from its extraction for each width and count.
+proc segment {length width nx} {
+    set bends [dict create 0.35,4 3.77 0.35,8 2.55 0.69,2 -1.225]
+    return [grid [expr {($length + [dict get $bends $width,$nx]) / $nx}]]
+}
+
+# A mirrored pair about the row's axis, the left half as given and the right half mirrored,
+# each with its gate on its outer side. From the axis outward; at sets the least offset, so
+# that pairs in two rows line up.
+proc pair {left right {at 0}} {
+    set kind [kind $left]
+    if {[rget last] eq ""} {
+        set offset [expr {[gap $kind $kind 0] / 2.0}]
+    } else {
+        set offset [expr {[rget offset] + [gap $kind [rget last] [rget gate]]}]
+    }
+    set offset [expr {max($offset, $at)}]
+    set axis [rget axis]
+    uplevel #0 "$left 0 [expr {$axis - $offset}] right"
+    set cell [uplevel #0 "$right 1 [expr {$axis + $offset}] left"]
+    rset offset [expr {[dict get $cell x2] - $axis}]
+    rset last $kind
+    rset gate [expr {[lindex $left 0] eq "mos"}]
+}
+
+# least offset of the next pair in the current row
+proc next_offset {kind} {
+    if {[rget last] eq ""} {
+        return 0.0
+    }
+    return [expr {[rget offset] + [gap $kind [rget last] [rget gate]]}]
+}
+
+# one device beyond the pairs of a row, on its left or right, with its gate outward
+proc outward {side spec} {
+    set kind [kind $spec]
+    if {[rget last$side] eq ""} {
+        rset last$side [rget last]
+        rset offset$side [rget offset]
+    }
+    set offset [expr {[rget offset$side] + [gap $kind [rget last$side] 1]}]
+    if {$side eq "left"} {
+        set cell [uplevel #0 "$spec 0 [expr {[rget axis] - $offset}] right"]
+        rset offset$side [expr {[rget axis] - [dict get $cell x1]}]
+    } else {
+        set cell [uplevel #0 "$spec 1 [expr {[rget axis] + $offset}] left"]
+        rset offset$side [expr {[dict get $cell x2] - [rget axis]}]
+    }
+    rset last$side $kind
+}
+
+# one device on the axis
+proc middle {spec} {
+    set cell [uplevel #0 "$spec 0 [rget axis] center"]
+    rset offset [expr {[dict get $cell x2] - [rget axis]}]
+    rset last [kind $spec]
+    rset gate 1
+}
+
+# one device after the last in a row built from left to right
+proc next {spec {mirror 0}} {
+    set kind [kind $spec]
+    set gate_left [expr {!$mirror && [lindex $spec 0] eq "mos"}]
+    if {[rget last] eq ""} {
+        set x [rget cursor]
+    } else {
+        set gap [gap $kind [rget last] [expr {$gate_left || [rget gate]}]]
+        if {$gate_left && [rget gate]} {
+            set gap [expr {max($gap, 1.5)}]
+        }
+        set x [expr {[rget cursor] + $gap}]
+    }
+    set cell [uplevel #0 "$spec $mirror $x left"]
+    rset cursor [dict get $cell x2]
+    rset last $kind
+    rset gate [expr {$mirror && [lindex $spec 0] eq "mos"}]
+    return $cell
+}
+
+proc space {width} {
+    rset cursor [expr {[rget cursor] + $width}]
+}
+
+# Channel levels from the bottom up. A stack lists nets, gap for an empty level and shield
+# for a ground track.
+proc levels {channel y stack} {
+    global track_y track_w shields
+    set count 0
+    foreach level $stack {
+        set net [lindex [split $level |] 0]
+        if {$net eq "gap"} {
+            set y [expr {$y + 0.34}]
+            continue
+        }
+        if {$net eq "shield"} {
+            set net shield$count
+            dict lappend shields $channel $net
+            incr count
+        }
+        set width [expr {$net in {vdd vss} ? 1.2 : 0.34}]
+        set y [expr {$y + $width / 2.0}]
+        foreach net [lreplace [split $level |] 0 0 $net] {
+            dict set track_y $channel $net $y
+            dict set track_w $channel $net $width
+        }
+        set y [expr {$y + $width / 2.0 + 0.46}]
+    }
+    return $y
+}
+
+set pfet pfet_01v8
+set lvt pfet_01v8_lvt
+set hvt pfet_01v8_hvt
+set nfet nfet_01v8
+set nlvt nfet_01v8_lvt
+foreach v {pfet lvt hvt nfet nlvt} {
+    set $v sky130_fd_pr__[set $v]
+}
+set track_y [dict create]
+set track_w [dict create]
+set shields [dict create]
+
+# Fast cluster: the preamplifier as two rows facing its channel, and the StrongARM above
+# them on a channel of its own. Every pair is mirrored about one axis, and the input and
+# auxiliary pairs are cross-quads across the two preamplifier rows.
+set pre_stack {vss cal inp inn gap ampn gap gap ampp gap tail auxsp auxsn calp caln}
+set arm_stack {vdd gap vss gap ltail|latchd gap xp|firemid gap gap xn|latch gap latchb gap lreset gap
+    outp shield outn gap bufferp gap buffern gap decidep shield deciden}
+dict set channel_nets pre {ampn ampp tail auxsp auxsn inp inn calp caln cal}
+
+row lower down 0.0 pre
+rset axis 0.0
+set pre_top [levels pre 1.5 $pre_stack]
+
+row upper up [expr {$pre_top + 0.5}] pre arm
+rset axis 0.0
+
+# upper preamplifier row: equalizer, StrongARM input pair ABBA with its reset switches
+use_row upper
+pair {mos Meq1 $nfet 0.42 0.15 1 {ampp ampn} latchb vss} {mos Meq2 $nfet 0.42 0.15 1 {ampn ampp} latchb vss}
+pair {mos Mlatn1 $lvt 2 0.35 1 {xn ltail} ampp vdd} {mos Mlatn2 $lvt 2 0.35 1 {xn ltail} ampp vdd}
+pair {mos Mlatp1 $lvt 2 0.35 1 {xp ltail} ampn vdd} {mos Mlatp2 $lvt 2 0.35 1 {xp ltail} ampn vdd}
+pair {mos Mresetxp $nfet 0.84 0.15 1 {xp vss} lreset vss} {mos Mresetxn $nfet 0.84 0.15 1 {xn vss} lreset vss}
+
+# lower row: input short on the axis, the loads beside it
+use_row lower
+middle {mos Mshort $nfet 4 0.15 1 {inp inn} cal vss}
+set rload [segment $rload_length 0.69 2]
+pair [list res Rloadp sky130_fd_pr__res_high_po_0p69 0.69 $rload 2 vss ampn] \
+    [list res Rloadn sky130_fd_pr__res_high_po_0p69 0.69 $rload 2 vss ampp]
+
+# auxiliary and input cross-quads
+# The upper halves sit a little outward, because a drain of one net below and of the other
+# above on the same line would need crossing verticals.
+set at [tcl::mathfunc::max [next_offset p] [apply {{} {use_row upper; next_offset p}}]]
+use_row lower
+pair {mos Mauxp1 $lvt 1 1 1 {ampn auxsp} calp auxsp} {mos Mauxn1 $lvt 1 1 1 {ampp auxsn} caln auxsn} $at
+use_row upper
+pair {mos Mauxn2 $lvt 1 1 1 {ampp auxsn} caln auxsn} {mos Mauxp2 $lvt 1 1 1 {ampn auxsp} calp auxsp} \
+    [expr {$at + 0.95}]
+set at [tcl::mathfunc::max [next_offset p] [apply {{} {use_row lower; next_offset p}}]]
+set straps {tail ampn ampp}
+use_row lower
+pair {mos Minp1 $lvt 3.5 0.5 4 {tail ampn tail ampn tail} inp tail} \
+    {mos Minn1 $lvt 3.5 0.5 4 {tail ampp tail ampp tail} inn tail} $at
+use_row upper
+pair {mos Minn2 $lvt 3.5 0.5 4 {tail ampp tail ampp tail} inn tail} \
+    {mos Minp2 $lvt 3.5 0.5 4 {tail ampn tail ampn tail} inp tail} [expr {$at + 0.395}]
+set straps {}
+pair {mos Mltail1 $pfet 6 0.15 1 {ltail vdd} lreset vdd} {mos Mltail2 $pfet 6 0.15 1 {ltail vdd} lreset vdd}
+
+# latch inverter and fire gate beyond the right half of the tail, where latchd arrives
+outward right {mos Minvp $pfet 2 0.15 1 {latchb vdd} latch vdd}
+outward right {mos Minvn $nfet 2 0.15 1 {latchb vss} latch vss}
+outward right {mos Mfirepa $pfet 2 0.15 1 {lreset vdd} latch vdd}
+outward right {mos Mfirena $nfet 4 0.15 1 {lreset firemid} latch vss}
+outward right {mos Mfirenb $nfet 4 0.15 1 {firemid vss} latchd vss}
+outward right {mos Mfirepb $pfet 1 0.15 1 {lreset vdd} latchd vdd}
+
+# regeneration and buffers, mirrored about the cross pair
+# One axis for the whole StrongARM keeps every kick from lreset and latch equal on both halves;
+# with the buffers in a block of their own, 0.1 fF of difference moved the trip point by 1 mV.
+set arm_y [expr {[rget top] + 0.5}]
+set arm_top [levels arm $arm_y $arm_stack]
+row arm up [expr {$arm_top + 0.5}] arm
+rset rails {vss crown vdd crown}
+rset axis 0.0
+pair {mos Mcrossp $lvt 4 0.35 1 {decidep xp} deciden vdd} {mos Mcrossn $lvt 4 0.35 1 {deciden xn} decidep vdd}
+pair {mos Mkeepp $nlvt 3 0.15 1 {decidep vss} deciden vss} {mos Mkeepn $nlvt 3 0.15 1 {deciden vss} decidep vss}
+pair {mos Mresetop $nfet 0.84 0.15 1 {decidep vss} lreset vss} {mos Mreseton $nfet 0.84 0.15 1 {deciden vss} lreset vss}
+pair {mos Mbuf1pn $nfet 1.5 0.15 1 {bufferp vss} decidep vss} {mos Mbuf1nn $nfet 1.5 0.15 1 {buffern vss} deciden vss}
+pair {mos Mbuf1p $pfet 0.6 0.15 1 {bufferp vdd} decidep vdd} {mos Mbuf1n $pfet 0.6 0.15 1 {buffern vdd} deciden vdd}
+pair {mos Mbuf2pn $nfet 1 0.15 1 {outp vss} bufferp vss} {mos Mbuf2nn $nfet 1 0.15 1 {outn vss} buffern vss}
+pair {mos Mbuf2p $hvt 4 0.15 1 {outp vdd} bufferp vdd} {mos Mbuf2n $hvt 4 0.15 1 {outn vdd} buffern vdd}
+
+# supplies of the StrongARM row above it, so that its outputs' verticals stay short
+set cluster_top [levels crown [expr {[rget top] + 1.0}] {vss vdd}]
+
+set cluster_left 1e9
+set cluster_right -1e9
+foreach name {lower upper arm} {
+    set cluster_left [expr {min($cluster_left, [dict get $rows $name left])}]
+    set cluster_right [expr {max($cluster_right, [dict get $rows $name right])}]
+}
+
+# Slow parts to the right of the cluster, in one row hanging from the cluster's top with its
+# channel above. Nets that leave the cluster climb to that channel in a column between the two.
+set crossing {vss vdd tail auxsp auxsn calp caln cal latchb latchd outp outn}
+set jog_x [dict create]
+set x [expr {$cluster_right + 1.5}]
+foreach net $crossing {
+    dict set jog_x $net $x
+    set x [expr {$x + 0.7}]
+}
+
+row rest down $cluster_top rest
+rset cursor [expr {$x + 1.0}]
+
+# replica delay of the fire gate
+next {mos Mdelaypd $pfet 2 0.15 1 {delaymid vdd} pd vdd}
+next {mos Mrepp $pfet 4 0.15 1 {reptop delaymid} latchb vdd}
+set rrep [next [list res Rrep sky130_fd_pr__res_high_po_0p69 0.69 [segment $rrep_length 0.69 2] 2 replica reptop]]
 
 # MIM capacitor in the row. Its bottom plate goes to ground through the guard ring of the
 # device on its left, its top plate on met4 straight up to its track.
 set plates {}
 proc mim {inst size net tie} {
-    global cursor plates
-    set cell [place $inst sky130_fd_pr__cap_mim_m3_1 [list w $size l $size] [expr {$cursor + 1.2}] 0.0]
+    global plates
+    set cell [place $inst sky130_fd_pr__cap_mim_m3_1 [list w $size l $size] [expr {[rget cursor] + 1.2}] left [rget y] top]
     set x1 [dict get $cell x1]
     set y1 [dict get $cell y1]
     set sx [expr {$x1 - 0.6}]
@@ -284,117 +607,52 @@ proc mim {inst size net tie} {
     rect m1 $rx1 [expr {$sy - 0.15}] $sx [expr {$sy + 0.15}]
     lassign [lindex [layer_rects $cell mimcapcontact] 0] mx1 my1 mx2 my2
     lappend plates [list $net [expr {$mx1 + 0.2}] [expr {min($mx1 + 1.2, $mx2)}] [expr {$my2 - 0.5}]]
-    advance $cell c 0
-    return $cell
+    rset cursor [dict get $cell x2]
+    rset last n
+    rset gate 0
+    grow $cell
 }
-
-set pfet pfet_01v8
-set lvt pfet_01v8_lvt
-set hvt pfet_01v8_hvt
-set nfet nfet_01v8
-set nlvt nfet_01v8_lvt
-foreach v {pfet lvt hvt nfet nlvt} {
-    set $v sky130_fd_pr__[set $v]
-}
-
-# bias and calibration levels
-res Rbias sky130_fd_pr__res_high_po_0p35 0.35 13.445 8 vss pbias
-res Rdiv1 sky130_fd_pr__res_high_po_0p35 0.35 12.94 4 divmid vdda
-res Rdiv2 sky130_fd_pr__res_high_po_0p35 0.35 12.94 4 vcalh divmid
-res Rdiv3 sky130_fd_pr__res_high_po_0p35 0.35 12.94 4 vcmt vcalh
-res Rdiv4 sky130_fd_pr__res_high_po_0p35 0.35 12.94 4 vss vcmt
-mos Mhead1 $hvt 5 0.15 1 {vdda vdd} pd vdd
-mos Mhead2 $hvt 5 0.15 1 {vdd vdda} pd vdd 1
-
-# tail mirror, common centroid around the diode
-mos Mauxtailp $lvt 3.2 1 2 {auxsp vdda auxsp} pbias vdda
-mos Mtail1 $lvt 4 1 4 {tail vdda tail vdda tail} pbias vdda
-mos Mbias $lvt 4 1 2 {pbias vdda pbias} pbias vdda
-mos Mtail2 $lvt 4 1 4 {tail vdda tail vdda tail} pbias vdda 1
-mos Mauxtailn $lvt 3.2 1 2 {auxsn vdda auxsn} pbias vdda 1
-
-# preamplifier: loads, auxiliary pair ABBA around the input pair ABBA
-mos Mshort $nfet 4 0.15 1 {inp inn} cal vss
-res Rdeg sky130_fd_pr__res_high_po_0p35 0.35 10.94 4 auxsn auxsp
-res Rloadp sky130_fd_pr__res_high_po_0p69 0.69 14.505 2 vss ampn
-mos Mauxp1 $lvt 1 1 1 {ampn auxsp} calp auxsp
-mos Mauxn1 $lvt 1 1 1 {ampp auxsn} caln auxsn
-mos Minp1 $lvt 3.5 0.5 4 {tail ampn tail ampn tail} inp tail
-mos Minn1 $lvt 3.5 0.5 4 {tail ampp tail ampp tail} inn tail
-mos Minn2 $lvt 3.5 0.5 4 {tail ampp tail ampp tail} inn tail 1
-mos Minp2 $lvt 3.5 0.5 4 {tail ampn tail ampn tail} inp tail 1
-mos Mauxn2 $lvt 1 1 1 {ampp auxsn} caln auxsn 1
-mos Mauxp2 $lvt 1 1 1 {ampn auxsp} calp auxsp 1
-res Rloadn sky130_fd_pr__res_high_po_0p69 0.69 14.505 2 ampp vss 1
-
-# StrongARM input pair beside the preamplifier around the equalizer, then its tail
-# The pair sits next to the preamplifier because ampp and ampn carry the preamplifier's time
-# constant, which sets the fire delay.
-mos Mlatp1 $lvt 2 0.35 1 {xp ltail} ampn vdd
-mos Mlatn1 $lvt 2 0.35 1 {xn ltail} ampp vdd
-mos Meq1 $nfet 0.42 0.15 1 {ampp ampn} latchb vss
-mos Meq2 $nfet 0.42 0.15 1 {ampn ampp} latchb vss 1
-mos Mlatn2 $lvt 2 0.35 1 {xn ltail} ampp vdd 1
-mos Mlatp2 $lvt 2 0.35 1 {xp ltail} ampn vdd 1
-mos Mltail1 $pfet 6 0.15 1 {ltail vdd} lreset vdd 1
-mos Mltail2 $pfet 6 0.15 1 {ltail vdd} lreset vdd
-
-# regeneration with its buffers, mirrored about the cross pair
-# One axis for the whole StrongARM keeps every kick from lreset and latch equal on both halves;
-# with the buffers in a block of their own, 0.1 fF of difference moved the trip point by 1 mV.
-space 2.0
-mos Mbuf2pn $nfet 1 0.15 1 {outp vss} bufferp vss
-mos Mbuf2p $hvt 4 0.15 1 {outp vdd} bufferp vdd
-mos Mbuf1pn $nfet 1.5 0.15 1 {bufferp vss} decidep vss
-mos Mbuf1p $pfet 0.6 0.15 1 {bufferp vdd} decidep vdd
-mos Mresetxp $nfet 0.84 0.15 1 {xp vss} lreset vss
-mos Mresetop $nfet 0.84 0.15 1 {decidep vss} lreset vss
-mos Mkeepp $nlvt 3 0.15 1 {decidep vss} deciden vss
-mos Mcrossp $lvt 4 0.35 1 {decidep xp} deciden vdd
-mos Mcrossn $lvt 4 0.35 1 {deciden xn} decidep vdd 1
-mos Mkeepn $nlvt 3 0.15 1 {deciden vss} decidep vss 1
-mos Mreseton $nfet 0.84 0.15 1 {deciden vss} lreset vss 1
-mos Mresetxn $nfet 0.84 0.15 1 {xn vss} lreset vss 1
-mos Mbuf1n $pfet 0.6 0.15 1 {buffern vdd} deciden vdd 1
-mos Mbuf1nn $nfet 1.5 0.15 1 {buffern vss} deciden vss 1
-mos Mbuf2n $hvt 4 0.15 1 {outn vdd} buffern vdd 1
-mos Mbuf2nn $nfet 1 0.15 1 {outn vss} buffern vss 1
-
-space 4.0
-
-# latch timing: inverter, fire gate and replica delay
-mos Minvp $pfet 2 0.15 1 {latchb vdd} latch vdd
-mos Minvn $nfet 2 0.15 1 {latchb vss} latch vss
-mos Mfirepa $pfet 2 0.15 1 {lreset vdd} latch vdd
-mos Mfirepb $pfet 1 0.15 1 {lreset vdd} latchd vdd
-mos Mfirena $nfet 4 0.15 1 {lreset firemid} latch vss
-mos Mfirenb $nfet 4 0.15 1 {firemid vss} latchd vss
-mos Mdelaypd $pfet 2 0.15 1 {delaymid vdd} pd vdd
-mos Mrepp $pfet 4 0.15 1 {reptop delaymid} latchb vdd
-set rrep [res Rrep sky130_fd_pr__res_high_po_0p69 0.69 14.505 2 replica reptop]
 mim Crep 4.6 replica $rrep
-mos Mrepn $nfet 2 0.15 1 {replica vss} latchb vss
-mos Mrepnpd $nfet 0.42 0.15 1 {replica vss} pd vss
-mos Mdetp $pfet 2 0.15 1 {settled_n vdd} replica vdd
-mos Mdetn $nfet 2 0.15 1 {settled_n vss} replica vss
-mos Msetp $hvt 3 0.15 1 {latchd vdd} settled_n vdd
-mos Msetn $nfet 1 0.15 1 {latchd vss} settled_n vss
+next {mos Mrepn $nfet 2 0.15 1 {replica vss} latchb vss}
+next {mos Mrepnpd $nfet 0.42 0.15 1 {replica vss} pd vss}
+next {mos Mdetp $pfet 2 0.15 1 {settled_n vdd} replica vdd}
+next {mos Mdetn $nfet 2 0.15 1 {settled_n vss} replica vss}
+next {mos Msetp $hvt 3 0.15 1 {latchd vdd} settled_n vdd}
+next {mos Msetn $nfet 1 0.15 1 {latchd vss} settled_n vss}
 
 # offset loop, mirrored about the dump and lift switches
-mos Mclearp $nfet 0.42 0.15 1 {calp vcmt} clr vss
-mos Msharep $nfet 0.42 0.15 1 {storep calp} share vss
-mos Mpdp $nfet 0.42 0.15 1 {storep vss} pd vss
-mos Mupp $nlvt 0.84 0.15 1 {lift storep} outn vss
-mos Mdownp $nfet 0.42 0.15 1 {storep dump} outp vss
-set dump [mos Mdump $nfet 0.42 0.15 1 {dump vss} cal vss]
-mos Mlift $nlvt 0.84 0.15 1 {vcalh lift} cal vss
-mos Mdownn $nfet 0.42 0.15 1 {storen dump} outn vss 1
-mos Mupn $nlvt 0.84 0.15 1 {lift storen} outp vss 1
-mos Mpdn $nfet 0.42 0.15 1 {storen vss} pd vss 1
-mos Msharen $nfet 0.42 0.15 1 {storen caln} share vss 1
-mos Mclearn $nfet 0.42 0.15 1 {caln vcmt} clr vss 1
+next {mos Mclearp $nfet 0.42 0.15 1 {calp vcmt} clr vss}
+next {mos Msharep $nfet 0.42 0.15 1 {storep calp} share vss}
+next {mos Mpdp $nfet 0.42 0.15 1 {storep vss} pd vss}
+next {mos Mupp $nlvt 0.84 0.15 1 {lift storep} outn vss}
+next {mos Mdownp $nfet 0.42 0.15 1 {storep dump} outp vss}
+set dump [next {mos Mdump $nfet 0.42 0.15 1 {dump vss} cal vss}]
+next {mos Mlift $nlvt 0.84 0.15 1 {vcalh lift} cal vss}
+next {mos Mdownn $nfet 0.42 0.15 1 {storen dump} outn vss} 1
+next {mos Mupn $nlvt 0.84 0.15 1 {lift storen} outp vss} 1
+next {mos Mpdn $nfet 0.42 0.15 1 {storen vss} pd vss} 1
+next {mos Msharen $nfet 0.42 0.15 1 {storen caln} share vss} 1
+next {mos Mclearn $nfet 0.42 0.15 1 {caln vcmt} clr vss} 1
 
-set row_right $cursor
+# tail mirror, common centroid around the diode, with the auxiliary pair's degeneration
+space 2.0
+next {mos Mauxtailp $lvt 3.2 1 2 {auxsp vdda auxsp} pbias vdda}
+next {mos Mtail1 $lvt 4 1 4 {tail vdda tail vdda tail} pbias vdda}
+next {mos Mbias $lvt 4 1 2 {pbias vdda pbias} pbias vdda}
+next {mos Mtail2 $lvt 4 1 4 {tail vdda tail vdda tail} pbias vdda} 1
+next {mos Mauxtailn $lvt 3.2 1 2 {auxsn vdda auxsn} pbias vdda} 1
+next [list res Rdeg sky130_fd_pr__res_high_po_0p35 0.35 [segment $rdeg_length 0.35 4] 4 auxsn auxsp]
+
+# bias and calibration levels
+next {mos Mhead1 $hvt 5 0.15 1 {vdda vdd} pd vdd}
+next {mos Mhead2 $hvt 5 0.15 1 {vdd vdda} pd vdd} 1
+next [list res Rbias sky130_fd_pr__res_high_po_0p35 0.35 [segment $rbias_length 0.35 8] 8 vss pbias]
+set rdiv [segment $rdiv_length 0.35 4]
+next [list res Rdiv1 sky130_fd_pr__res_high_po_0p35 0.35 $rdiv 4 divmid vdda]
+next [list res Rdiv2 sky130_fd_pr__res_high_po_0p35 0.35 $rdiv 4 vcalh divmid]
+next [list res Rdiv3 sky130_fd_pr__res_high_po_0p35 0.35 $rdiv 4 vcmt vcalh]
+next [list res Rdiv4 sky130_fd_pr__res_high_po_0p35 0.35 $rdiv 4 vss vcmt]
+set rest_right [rget right]
 
 # capacitors above the channel: C_s between the two C_cal, centred on the loop's switches,
 # the levels to their left
@@ -411,75 +669,27 @@ set caps [list \
     Cstoren 2 storen [expr {$loop_mid + 1.0}] \
     Ccaln 26 caln [expr {$loop_mid + 3.0 + [cap_width 2]}]]
 
-# channel: one met3 track a net, the supplies outermost
-# Each pair runs between shields, so that both halves see the same neighbours (3 fF more on
-# one StrongARM output moved the trip point by 30 mV). The fast pairs have a shield between
-# their halves too, because they swing apart and their mutual capacitance counts twice. The preamplifier outputs lie lowest, since their load sets the fire
-# delay. Nets of the regeneration, the buffers and the replica share those levels further
-# right, where the preamplifier's tracks have ended.
-set stack {
-    shield gap {ampn ampp} gap shield gap {xp xn} gap shield
-    gap {bufferp buffern} gap shield {ltail} gap {lreset} gap {latchb} gap {outp outn} gap
-    {inp inn} gap shield {calp caln} shield {storep storen} shield
-}
-set split {ampn xp bufferp}
-set pairs [lmap group $stack {expr {[llength $group] == 2 ? $group : [continue]}}]
-lappend pairs {decidep deciden}
-set nets {}
-set shields {}
-foreach group $stack {
-    if {$group eq "shield"} {
-        set group shield[llength $shields]
-        lappend shields $group
-    } elseif {$group eq "gap"} {
-        set group gap[llength $nets]
-    } elseif {[lindex $group 0] in $split} {
-        set shield shield[llength $shields]
-        lappend shields $shield
-        set group [list [lindex $group 0] gap[llength $nets] $shield gap[expr {[llength $nets] + 1}] [lindex $group 1]]
-    }
-    lappend nets {*}$group
-}
-set beside {
-    decidep ampn deciden ampp
-    replica ampn settled_n ampp reptop xp firemid xn latchd ltail delaymid lreset
-}
+# The slow channel keeps each matched pair of the loop between shields, so that both halves
+# see the same neighbours.
+set rest_stack {replica gap settled_n reptop delaymid latchd gap latchb gap outp shield outn gap tail auxsp auxsn cal
+    shield calp caln shield storep storen shield}
+set rest_nets {}
 foreach t $taps {
-    set net [lindex $t 0]
-    if {$net ni $nets && $net ni {vdd vss} && ![dict exists $beside $net]} {
-        lappend nets $net
+    set net [lindex $t 1]
+    if {[lindex $t 0] eq "rest" && $net ni $rest_stack && $net ni $rest_nets && $net ni {vdd vss}} {
+        lappend rest_nets $net
     }
 }
 foreach {inst size net x} $caps {
-    if {$net ni $nets} {
-        lappend nets $net
+    if {$net ni $rest_stack && $net ni $rest_nets} {
+        lappend rest_nets $net
     }
 }
-lappend nets vdd vss
-
-set track_y [dict create]
-set y [expr {$row_top + 1.5}]
-foreach net $nets {
-    set width [expr {$net in {vdd vss} ? 1.2 : 0.34}]
-    if {[string match gap* $net]} {
-        set y [expr {$y + 0.34}]
-        continue
-    }
-    set y [expr {$y + $width / 2.0}]
-    dict set track_y $net $y
-    dict set track_w $net $width
-    set y [expr {$y + $width / 2.0 + 0.46}]
-}
-set channel_top $y
-
-dict for {net level} $beside {
-    dict set track_y $net [dict get $track_y $level]
-    dict set track_w $net 0.34
-}
+set rest_top [levels rest [expr {[rget top] + 1.5}] [concat $rest_stack $rest_nets vdd vss]]
 
 # capacitor row
-set cap_y [expr {$channel_top + 2.0}]
-set cap_taps {}
+set cap_y [expr {$rest_top + 2.0}]
+set cap_taps [dict create]
 foreach {inst size net cap_x} $caps {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $inst w $size l $size
@@ -498,107 +708,185 @@ foreach {inst size net cap_x} $caps {
     lassign [lindex [dict get $found mimcapcontact] 0] m1x m1y m2x m2y
 
     # bottom plate down to the ground track
-    rect m3 $bx1 [dict get $track_y vss] $bx2 [expr {$by1 + 0.5}]
+    rect m3 $bx1 [dict get $track_y rest vss] $bx2 [expr {$by1 + 0.5}]
+    dict lappend cap_taps vss $bx1 $bx2
 
     # top plate down to its own track
     set x1 [expr {$ox + $m1x}]
     set x2 [expr {$x1 + min(1.0, $m2x - $m1x)}]
     set xc [expr {($x1 + $x2) / 2.0}]
-    set ty [dict get $track_y $net]
+    set ty [dict get $track_y rest $net]
     rect m4 $x1 [expr {$ty - 0.17}] $x2 [expr {$oy + $m1y + 0.5}]
     via3 $xc $ty
-    lappend cap_taps [list $net $xc]
+    dict lappend cap_taps $net $xc
 }
 
 # verticals and vias onto the tracks
-# The lower net of a pair runs its verticals on up to its partner's track, so that both halves
-# carry the same length of met2; 0.8 um on each of seven verticals was 0.5 fF on a StrongARM node.
-set reach [dict create]
+# The nearer net of a pair reached from one side runs its verticals on to its partner's track,
+# so that both halves carry the same length of met2 and cross each other equally. The
+# preamplifier outputs, reached from both rows in equal numbers, balance without this.
+set pairs {{xp xn} {decidep deciden} {bufferp buffern} {calp caln} {storep storen}}
+set partner [dict create]
 foreach pair $pairs {
-    set top [tcl::mathfunc::max [dict get $track_y [lindex $pair 0]] [dict get $track_y [lindex $pair 1]]]
-    foreach net $pair {
-        dict set reach $net [expr {$top + 0.2}]
-    }
+    lassign $pair a b
+    dict set partner $a $b
+    dict set partner $b $a
 }
 set span [dict create]
+set verticals {}
+set landed [dict create]
 foreach t $taps {
-    lassign $t net x y
-    set ty [dict get $track_y $net]
-    set end [expr {[dict exists $reach $net] ? [dict get $reach $net] : $ty}]
-    rect m2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] [expr {max($ty, $end)}]
-    via2 $x $ty
-    dict lappend span $net $x
+    lassign $t channel net x y
+    if {![dict exists $track_y $channel $net]} {
+        error "$net has a tap in channel $channel but no track"
+    }
+    set ty [dict get $track_y $channel $net]
+    set end $ty
+    if {[dict exists $partner $net] && [dict exists $track_y $channel [dict get $partner $net]]} {
+        set other [dict get $track_y $channel [dict get $partner $net]]
+        if {abs($other - $y) > abs($ty - $y)} {
+            set end [expr {$other + ($other > $y ? 0.2 : -0.2)}]
+        }
+    }
+    rect m2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] $end
+    set near ""
+    foreach other [dict get [dict merge [dict create $channel,$net {}] $landed] $channel,$net] {
+        if {abs($other - $x) < 0.6} {
+            set near $other
+        }
+    }
+    if {$near eq ""} {
+        via2 $x $ty
+        dict lappend landed $channel,$net $x
+    } else {
+        rect m2 $near [expr {$ty - 0.185}] $x [expr {$ty + 0.185}]
+    }
+    lappend verticals [list $net $x [expr {min($y, $end)}] [expr {max($y, $end)}]]
+    dict lappend span $channel,$net $x
 }
-foreach t $cap_taps {
-    lassign $t net x
-    dict lappend span $net $x
+
+# Verticals of different nets must not touch.
+set verticals [lsort -real -index 1 $verticals]
+for {set i 0} {$i < [llength $verticals]} {incr i} {
+    lassign [lindex $verticals $i] net x y1 y2
+    for {set j [expr {$i + 1}]} {$j < [llength $verticals]} {incr j} {
+        lassign [lindex $verticals $j] other ox oy1 oy2
+        if {$ox - $x > 0.36} {
+            break
+        }
+        if {$net ne $other && $oy1 < $y2 + 0.4 && $y1 < $oy2 + 0.4} {
+            error "verticals of $net ($x, $y1 to $y2) and $other ($ox, $oy1 to $oy2) touch"
+        }
+    }
+}
+
+dict for {net xs} $cap_taps {
+    dict lappend span rest,$net {*}$xs
 }
 foreach p $plates {
     lassign $p net x1 x2 y
-    set ty [dict get $track_y $net]
+    set ty [dict get $track_y rest $net]
     rect m4 $x1 $y $x2 [expr {$ty + 0.17}]
     via3 [expr {($x1 + $x2) / 2.0}] $ty
-    dict lappend span $net [expr {($x1 + $x2) / 2.0}]
+    dict lappend span rest,$net [expr {($x1 + $x2) / 2.0}]
 }
 
-# Both halves of a pair span the same length.
-foreach pair $pairs {
-    lassign $pair a b
-    if {[dict exists $span $a] && [dict exists $span $b]} {
-        set both [concat [dict get $span $a] [dict get $span $b]]
-        set ends [list [tcl::mathfunc::min {*}$both] [tcl::mathfunc::max {*}$both]]
-        dict lappend span $a {*}$ends
-        dict lappend span $b {*}$ends
-    }
-}
-
-# Shields reach the ground track on met2 left of the devices.
-set drawn {}
-set shield_x [expr {-1.0 - 0.6 * [llength $shields]}]
-set x [expr {-1.0}]
-foreach shield $shields {
-    set y [dict get $track_y $shield]
-    set x2 -1e9
-    foreach net [dict keys $track_y] {
-        if {abs([dict get $track_y $net] - $y) < 1.5 && [dict exists $span $net]} {
-            set x2 [expr {max($x2, [tcl::mathfunc::max {*}[dict get $span $net]])}]
+# columns between the cluster and the slow row
+foreach net $crossing {
+    set x [dict get $jog_x $net]
+    set ys {}
+    foreach channel {pre arm crown rest} {
+        if {[dict exists $track_y $channel $net]} {
+            dict lappend span $channel,$net $x
+            lappend ys [dict get $track_y $channel $net]
+            via2 $x [dict get $track_y $channel $net]
         }
     }
-    rect m3 [expr {$shield_x - 0.4}] [expr {$y - 0.17}] [expr {$x2 + 0.4}] [expr {$y + 0.17}]
-    lappend drawn [list $shield [expr {$shield_x - 0.4}] [expr {$x2 + 0.4}] $y]
-    via2 $x $y
-    via2 $x [dict get $track_y vss]
-    rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [dict get $track_y vss]
-    set x [expr {$x - 0.6}]
+    rect m2 [expr {$x - 0.07}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.07}] [tcl::mathfunc::max {*}$ys]
 }
-dict lappend span vss [expr {$shield_x - 0.4}]
+
+# Both halves of a slow pair span the same length.
+foreach pair {{calp caln} {storep storen} {auxsp auxsn} {outp outn}} {
+    lassign $pair a b
+    foreach channel {pre arm crown rest} {
+        if {[dict exists $span $channel,$a] && [dict exists $span $channel,$b]} {
+            set both [concat [dict get $span $channel,$a] [dict get $span $channel,$b]]
+            set ends [list [tcl::mathfunc::min {*}$both] [tcl::mathfunc::max {*}$both]]
+            dict lappend span $channel,$a {*}$ends
+            dict lappend span $channel,$b {*}$ends
+        }
+    }
+}
+
+# Shields span their neighbours and reach the ground track on met2 at the channel's outer end.
+set drawn {}
+foreach channel {pre arm crown rest} {
+    if {![dict exists $shields $channel]} {
+        continue
+    }
+    set index 0
+    foreach shield [dict get $shields $channel] {
+        set y [dict get $track_y $channel $shield]
+        set x1 1e9
+        set x2 -1e9
+        set outer_left 1e9
+        set outer_right -1e9
+        dict for {key xs} $span {
+            lassign [split $key ,] c net
+            if {$c ne $channel} {
+                continue
+            }
+            set outer_left [expr {min($outer_left, [tcl::mathfunc::min {*}$xs] - 1.0)}]
+            set outer_right [expr {max($outer_right, [tcl::mathfunc::max {*}$xs] + 1.0)}]
+            if {abs([dict get $track_y $c $net] - $y) < 1.5} {
+                set x1 [expr {min($x1, [tcl::mathfunc::min {*}$xs])}]
+                set x2 [expr {max($x2, [tcl::mathfunc::max {*}$xs])}]
+            }
+        }
+        if {$channel eq "rest"} {
+            set x [expr {$outer_right + 0.6 * $index}]
+            set x2 [expr {$x + 0.4}]
+            dict lappend span rest,vss $x
+        } else {
+            set x [expr {$outer_left - 0.6 * $index}]
+            set x1 [expr {$x - 0.4}]
+            dict lappend span $channel,vss $x
+        }
+        rect m3 [expr {$x1 - 0.4}] [expr {$y - 0.17}] [expr {$x2 + 0.4}] [expr {$y + 0.17}]
+        lappend drawn [list $channel $shield [expr {$x1 - 0.4}] [expr {$x2 + 0.4}] $y]
+        via2 $x $y
+        via2 $x [dict get $track_y $channel vss]
+        rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [dict get $track_y $channel vss]
+        incr index
+    }
+}
 
 # tracks, with the ports labelled on them
 set ports {vdd vss inp inn vcmt latch cal share clr pd outp outn}
-set left 1e9
-set right -1e9
-dict for {net xs} $span {
+set label_at [dict create]
+dict for {key xs} $span {
+    lassign [split $key ,] channel net
     set x1 [expr {min([tcl::mathfunc::min {*}$xs], [tcl::mathfunc::max {*}$xs] - 1.0) - 0.4}]
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.4}]
-    set y [dict get $track_y $net]
+    set y [dict get $track_y $channel $net]
     foreach other $drawn {
-        lassign $other name ox1 ox2 oy
+        lassign $other oc name ox1 ox2 oy
         if {abs($oy - $y) < 0.01 && $x1 < $ox2 + 0.5 && $ox1 < $x2 + 0.5} {
             error "tracks of $net ($x1 $x2) and $name ($ox1 $ox2) overlap"
         }
     }
-    lappend drawn [list $net $x1 $x2 $y]
-    set w [dict get $track_w $net]
+    lappend drawn [list $channel $net $x1 $x2 $y]
+    set w [dict get $track_w $channel $net]
     rect m3 $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
     box values [grid $x1]um [grid [expr {$y - 0.15}]]um [grid [expr {$x1 + 0.3}]]um [grid [expr {$y + 0.15}]]um
     label $net c metal3
-    set left [expr {min($left, $x1)}]
-    set right [expr {max($right, $x2)}]
+    if {![dict exists $label_at $net]} {
+        dict set label_at $net [list $x1 $y]
+    }
 }
 set index 1
 foreach net $ports {
-    set y [dict get $track_y $net]
-    set x1 [expr {min([tcl::mathfunc::min {*}[dict get $span $net]], [tcl::mathfunc::max {*}[dict get $span $net]] - 1.0) - 0.4}]
+    lassign [dict get $label_at $net] x1 y
     box values [grid $x1]um [grid [expr {$y - 0.15}]]um [grid [expr {$x1 + 0.3}]]um [grid [expr {$y + 0.15}]]um
     port make $index
     incr index
