@@ -374,22 +374,26 @@ proc segment {length width nx} {
 }
 
 # A mirrored pair about the row's axis, the left half as given and the right half mirrored,
-# each with its gate on its outer side. From the axis outward; at sets the least offset, so
-# that pairs in two rows line up.
-proc pair {left right {at 0}} {
+# each with its gate on its outer side, or on its inner side if inward is set. From the axis
+# outward; at sets the least offset, so that pairs in two rows line up.
+proc pair {left right {at 0} {inward 0}} {
     set kind [kind $left]
     if {[rget last] eq ""} {
         set offset [expr {[gap $kind $kind 0] / 2.0}]
     } else {
-        set offset [expr {[rget offset] + [gap $kind [rget last] [rget gate]]}]
+        set gap [gap $kind [rget last] [expr {[rget gate] || $inward}]]
+        if {[rget gate] && $inward} {
+            set gap [expr {max($gap, 1.5)}]
+        }
+        set offset [expr {[rget offset] + $gap}]
     }
     set offset [expr {max($offset, $at)}]
     set axis [rget axis]
-    uplevel #0 "$left 0 [expr {$axis - $offset}] right"
-    set cell [uplevel #0 "$right 1 [expr {$axis + $offset}] left"]
+    uplevel #0 "$left $inward [expr {$axis - $offset}] right"
+    set cell [uplevel #0 "$right [expr {!$inward}] [expr {$axis + $offset}] left"]
     rset offset [expr {[dict get $cell x2] - $axis}]
     rset last $kind
-    rset gate [expr {[lindex $left 0] eq "mos"}]
+    rset gate [expr {[lindex $left 0] eq "mos" && !$inward}]
 }
 
 # least offset of the next pair in the current row
@@ -492,9 +496,12 @@ set shields [dict create]
 # Fast cluster: the preamplifier as two rows facing its channel, and the StrongARM above
 # them on a channel of its own. Every pair is mirrored about one axis, and the input and
 # auxiliary pairs are cross-quads across the two preamplifier rows.
-set pre_stack {vss cal inp inn gap ampn gap gap ampp gap tail auxsp auxsn calp caln}
-set arm_stack {vdd gap vss gap ltail|latchd gap xp|firemid gap gap xn|latch gap latchb gap lreset gap
-    outp shield outn gap bufferp gap buffern gap decidep shield deciden}
+# Each half of a fast pair runs between two shields, because a track beside only one half
+# gave xp 1.1 fF more to ltail than xn and moved the trip point by several mV.
+set pre_stack {vss cal shield inp shield inn shield ampn shield ampp shield tail shield auxsp shield
+    auxsn shield calp shield caln shield}
+set arm_stack {vdd gap vss gap ltail gap latchb gap shield xp shield xn shield lreset gap shield outp
+    shield outn shield bufferp shield buffern shield decidep shield deciden shield}
 dict set channel_nets pre {ampn ampp tail auxsp auxsn inp inn calp caln cal}
 
 row lower down 0.0 pre
@@ -504,12 +511,20 @@ set pre_top [levels pre 1.5 $pre_stack]
 row upper up [expr {$pre_top + 0.5}] pre arm
 rset axis 0.0
 
-# upper preamplifier row: equalizer, StrongARM input pair ABBA with its reset switches
+# upper preamplifier row: StrongARM tail, equalizer, input pair ABBA and reset switches
+# The outer half of the input pair turns its gates inward, so that the drains of both halves
+# sit between the same two gates. The quad keeps apart from its neighbours, because their
+# latchb and lreset verticals beside one half only put 0.25 fF more on xn than on xp and
+# moved the trip point by more than 1 mV.
+set apart 1.5
 use_row upper
+pair {mos Mltail1 $pfet 6 0.15 1 {ltail vdd} lreset vdd} {mos Mltail2 $pfet 6 0.15 1 {ltail vdd} lreset vdd}
 pair {mos Meq1 $nfet 0.42 0.15 1 {ampp ampn} latchb vss} {mos Meq2 $nfet 0.42 0.15 1 {ampn ampp} latchb vss}
-pair {mos Mlatn1 $lvt 2 0.35 1 {xn ltail} ampp vdd} {mos Mlatn2 $lvt 2 0.35 1 {xn ltail} ampp vdd}
-pair {mos Mlatp1 $lvt 2 0.35 1 {xp ltail} ampn vdd} {mos Mlatp2 $lvt 2 0.35 1 {xp ltail} ampn vdd}
-pair {mos Mresetxp $nfet 0.84 0.15 1 {xp vss} lreset vss} {mos Mresetxn $nfet 0.84 0.15 1 {xn vss} lreset vss}
+pair {mos Mlatn1 $lvt 2 0.35 1 {xn ltail} ampp vdd} {mos Mlatn2 $lvt 2 0.35 1 {xn ltail} ampp vdd} \
+    [expr {[next_offset p] + $apart}]
+pair {mos Mlatp1 $lvt 2 0.35 1 {xp ltail} ampn vdd} {mos Mlatp2 $lvt 2 0.35 1 {xp ltail} ampn vdd} 0 1
+pair {mos Mresetxp $nfet 0.84 0.15 1 {xp vss} lreset vss} {mos Mresetxn $nfet 0.84 0.15 1 {xn vss} lreset vss} \
+    [expr {[next_offset n] + $apart}]
 
 # lower row: input short on the axis, the loads beside it
 use_row lower
@@ -536,15 +551,6 @@ use_row upper
 pair {mos Minn2 $lvt 3.5 0.5 4 {tail ampp tail ampp tail} inn tail} \
     {mos Minp2 $lvt 3.5 0.5 4 {tail ampn tail ampn tail} inp tail} [expr {$at + 0.395}]
 set straps {}
-pair {mos Mltail1 $pfet 6 0.15 1 {ltail vdd} lreset vdd} {mos Mltail2 $pfet 6 0.15 1 {ltail vdd} lreset vdd}
-
-# latch inverter and fire gate beyond the right half of the tail, where latchd arrives
-outward right {mos Minvp $pfet 2 0.15 1 {latchb vdd} latch vdd}
-outward right {mos Minvn $nfet 2 0.15 1 {latchb vss} latch vss}
-outward right {mos Mfirepa $pfet 2 0.15 1 {lreset vdd} latch vdd}
-outward right {mos Mfirena $nfet 4 0.15 1 {lreset firemid} latch vss}
-outward right {mos Mfirenb $nfet 4 0.15 1 {firemid vss} latchd vss}
-outward right {mos Mfirepb $pfet 1 0.15 1 {lreset vdd} latchd vdd}
 
 # regeneration and buffers, mirrored about the cross pair
 # One axis for the whole StrongARM keeps every kick from lreset and latch equal on both halves;
@@ -574,21 +580,37 @@ foreach name {lower upper arm} {
 
 # Slow parts to the right of the cluster, in one row hanging from the cluster's top with its
 # channel above. Nets that leave the cluster climb to that channel in a column between the two.
-set crossing {vss vdd tail auxsp auxsn calp caln cal latchb latchd outp outn}
+# The columns come in groups, each pair around a quiet net, with room between the groups.
+# The outputs come first, next to the static cal, so that their swing reaches no other pair.
+set crossing {{outp vdd outn} {cal} {latchb} {lreset} {calp vss caln} {auxsp tail auxsn}}
 set jog_x [dict create]
 set x [expr {$cluster_right + 1.5}]
-foreach net $crossing {
-    dict set jog_x $net $x
-    set x [expr {$x + 0.7}]
+foreach group $crossing {
+    foreach net $group {
+        dict set jog_x $net $x
+        set x [expr {$x + 0.7}]
+    }
+    set x [expr {$x + 1.3}]
 }
+set crossing [concat {*}$crossing]
 
 row rest down $cluster_top rest
-rset cursor [expr {$x + 1.0}]
+rset cursor [expr {$x + 2.5}]
 
-# replica delay of the fire gate
-next {mos Mdelaypd $pfet 2 0.15 1 {delaymid vdd} pd vdd}
-next {mos Mrepp $pfet 4 0.15 1 {reptop delaymid} latchb vdd}
-set rrep [next [list res Rrep sky130_fd_pr__res_high_po_0p69 0.69 [segment $rrep_length 0.69 2] 2 replica reptop]]
+# latch timing: inverter and fire gate first, so that lreset and latchb leave the cluster
+# short; then the replica delay from its detector back to its head
+next {mos Minvp $pfet 2 0.15 1 {latchb vdd} latch vdd}
+next {mos Minvn $nfet 2 0.15 1 {latchb vss} latch vss}
+next {mos Mfirepa $pfet 2 0.15 1 {lreset vdd} latch vdd}
+next {mos Mfirena $nfet 4 0.15 1 {lreset firemid} latch vss}
+next {mos Mfirenb $nfet 4 0.15 1 {firemid vss} latchd vss}
+next {mos Mfirepb $pfet 1 0.15 1 {lreset vdd} latchd vdd}
+next {mos Msetn $nfet 1 0.15 1 {latchd vss} settled_n vss}
+next {mos Msetp $hvt 3 0.15 1 {latchd vdd} settled_n vdd}
+next {mos Mdetn $nfet 2 0.15 1 {settled_n vss} replica vss}
+next {mos Mdetp $pfet 2 0.15 1 {settled_n vdd} replica vdd}
+next {mos Mrepnpd $nfet 0.42 0.15 1 {replica vss} pd vss}
+next {mos Mrepn $nfet 2 0.15 1 {replica vss} latchb vss}
 
 # MIM capacitor in the row. Its bottom plate goes to ground through the guard ring of the
 # device on its left, its top plate on met4 straight up to its track.
@@ -612,13 +634,10 @@ proc mim {inst size net tie} {
     rset gate 0
     grow $cell
 }
+set rrep [next [list res Rrep sky130_fd_pr__res_high_po_0p69 0.69 [segment $rrep_length 0.69 2] 2 reptop replica] 1]
 mim Crep 4.6 replica $rrep
-next {mos Mrepn $nfet 2 0.15 1 {replica vss} latchb vss}
-next {mos Mrepnpd $nfet 0.42 0.15 1 {replica vss} pd vss}
-next {mos Mdetp $pfet 2 0.15 1 {settled_n vdd} replica vdd}
-next {mos Mdetn $nfet 2 0.15 1 {settled_n vss} replica vss}
-next {mos Msetp $hvt 3 0.15 1 {latchd vdd} settled_n vdd}
-next {mos Msetn $nfet 1 0.15 1 {latchd vss} settled_n vss}
+next {mos Mrepp $pfet 4 0.15 1 {reptop delaymid} latchb vdd}
+next {mos Mdelaypd $pfet 2 0.15 1 {delaymid vdd} pd vdd}
 
 # offset loop, mirrored about the dump and lift switches
 next {mos Mclearp $nfet 0.42 0.15 1 {calp vcmt} clr vss}
@@ -671,7 +690,8 @@ set caps [list \
 
 # The slow channel keeps each matched pair of the loop between shields, so that both halves
 # see the same neighbours.
-set rest_stack {replica gap settled_n reptop delaymid latchd gap latchb gap outp shield outn gap tail auxsp auxsn cal
+set rest_stack {replica settled_n latchd firemid reptop delaymid lreset gap latchb gap latch shield outp shield
+    outn shield tail shield auxsp shield auxsn shield cal
     shield calp caln shield storep storen shield}
 set rest_nets {}
 foreach t $taps {
@@ -722,10 +742,10 @@ foreach {inst size net cap_x} $caps {
 }
 
 # verticals and vias onto the tracks
-# The nearer net of a pair reached from one side runs its verticals on to its partner's track,
-# so that both halves carry the same length of met2 and cross each other equally. The
-# preamplifier outputs, reached from both rows in equal numbers, balance without this.
-set pairs {{xp xn} {decidep deciden} {bufferp buffern} {calp caln} {storep storen}}
+# The nearer net of a pair runs its verticals on to its partner's track, so that both halves
+# carry the same length of met2 and cross each other equally. Without this the preamplifier
+# outputs, reached by three verticals from below and five from above, differed by 1 fF.
+set pairs {{ampn ampp} {xp xn} {decidep deciden} {bufferp buffern} {calp caln} {storep storen}}
 set partner [dict create]
 foreach pair $pairs {
     lassign $pair a b
@@ -805,8 +825,32 @@ foreach net $crossing {
     rect m2 [expr {$x - 0.07}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.07}] [tcl::mathfunc::max {*}$ys]
 }
 
-# Both halves of a slow pair span the same length.
-foreach pair {{calp caln} {storep storen} {auxsp auxsn} {outp outn}} {
+# A track in the cluster that leaves for the slow row runs as far left as right, so that the
+# verticals of both halves of every pair cross it alike.
+foreach net $crossing {
+    foreach channel {pre arm} {
+        if {[dict exists $span $channel,$net]} {
+            dict lappend span $channel,$net [expr {-[tcl::mathfunc::max {*}[dict get $span $channel,$net]]}]
+        }
+    }
+}
+
+# Both halves of a pair span the same length. A fast pair takes the mirror image of its
+# partner's span too, because the StrongARM's input pair is ABBA in one row and puts the two
+# halves' drains and gates at different places. The pairs that leave the cluster take the
+# union of both spans.
+foreach pair {{ampn ampp} {xp xn} {decidep deciden} {bufferp buffern}} {
+    lassign $pair a b
+    foreach channel {pre arm} {
+        if {[dict exists $span $channel,$a] && [dict exists $span $channel,$b]} {
+            set xa [dict get $span $channel,$a]
+            set xb [dict get $span $channel,$b]
+            dict lappend span $channel,$a {*}[lmap x $xb {expr {-$x}}]
+            dict lappend span $channel,$b {*}[lmap x $xa {expr {-$x}}]
+        }
+    }
+}
+foreach pair {{outp outn} {calp caln} {storep storen} {auxsp auxsn}} {
     lassign $pair a b
     foreach channel {pre arm crown rest} {
         if {[dict exists $span $channel,$a] && [dict exists $span $channel,$b]} {
@@ -819,6 +863,8 @@ foreach pair {{calp caln} {storep storen} {auxsp auxsn} {outp outn}} {
 }
 
 # Shields span their neighbours and reach the ground track on met2 at the channel's outer end.
+# In the cluster that end lies as far left as the crossing columns lie right, so that the
+# ties load neither half of a pair more than the other.
 set drawn {}
 foreach channel {pre arm crown rest} {
     if {![dict exists $shields $channel]} {
@@ -848,7 +894,7 @@ foreach channel {pre arm crown rest} {
             set x2 [expr {$x + 0.4}]
             dict lappend span rest,vss $x
         } else {
-            set x [expr {$outer_left - 0.6 * $index}]
+            set x [expr {-max(-$outer_left, $outer_right) - 0.6 * $index}]
             set x1 [expr {$x - 0.4}]
             dict lappend span $channel,vss $x
         }
