@@ -546,13 +546,15 @@ Loop step too large with a 1.37 pF C_cal
 
 With C_s at the kit's smallest MIM, a C_cal of 26 x 26 um gave a loop step
 of 0.86 to 1.07 mV at the ADC input (loop deck, schematic), against 0.3 to
-0.7 mV. C_cal is now 36 x 36 um (2.65 pF a side), which lowers the step by the
-ratio of the capacitances without narrowing the correction range: 0.48 mV at
-tt and 0.57 mV at ff_hot (loop deck, schematic). The larger C_cal loads vcmt
-during the clear after a reset in power-down, so vcmt reaches 95 % after about
-700 ns at tt instead of 420 ns, and the vcmt replica in sar_logic went from 400
-to 680 um of res_high_po (772 ns at tt, 917 ns at ss_cold, 618 ns at ff_hot,
-each later than the 95 % point).
+0.7 mV. C_cal is now two 26 x 26 um MIMs a side (2.7 pF), because the kit's
+generator draws nothing larger than 30 um, which lowers the step by the ratio
+of the capacitances without narrowing the correction range: 0.48 mV at tt and
+0.57 mV at ff_hot with one 36 um MIM of nearly the same value (loop deck,
+schematic). The larger C_cal loads vcmt during the clear after a reset in
+power-down, so vcmt reaches 95 % after about 730 ns at tt instead of 420 ns,
+and the vcmt replica in sar_logic went from 400 to 720 um of res_high_po
+(817 ns at tt, 970 ns at ss_cold, 654 ns at ff_hot, each later than the 95 %
+point at 730, 890 and 581 ns).
 
 Uncalibrated ramp too short on one side
 ---------------------------------------

@@ -96,9 +96,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 1900 -480 0 0 {name=Msharep L=0.15 W=0.42 nf=1 mu
 C {sky130_fd_pr/nfet_01v8.sym} 2200 -480 0 0 {name=Msharen L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -320 0 0 {name=Mclearp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 -320 0 0 {name=Mclearn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 -160 0 0 {name=Ccalp model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 -160 0 0 {name=Ccaln model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
-T {C_cal of 2.65 pF: a loop step of 0.45 to 0.57 mV at the ADC input} 2300 -170 0 0 0.35 0.35 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 -160 0 0 {name=Ccalp model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 40 0 0 {name=Ccalp2 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 -160 0 0 {name=Ccaln model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 40 0 0 {name=Ccaln2 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
+T {C_cal of two 26 um MIMs a side (2.7 pF), drawn as two because the kit's generator stops at 30 um: a loop step near 0.5 mV at the ADC input} 2300 -170 0 0 0.35 0.35 {}
 C {devices/lab_pin.sym} -1180 -670 0 1 {name=l1 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} -1220 -700 0 0 {name=l2 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} -1180 -730 0 1 {name=l3 sig_type=std_logic lab=vdd}
@@ -299,6 +301,10 @@ C {devices/lab_pin.sym} 1920 -190 0 1 {name=l221 sig_type=std_logic lab=calp}
 C {devices/lab_pin.sym} 1920 -130 0 1 {name=l222 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 -190 0 1 {name=l223 sig_type=std_logic lab=caln}
 C {devices/lab_pin.sym} 2220 -130 0 1 {name=l224 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1920 10 0 1 {name=l300 sig_type=std_logic lab=calp}
+C {devices/lab_pin.sym} 1920 70 0 1 {name=l301 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2220 10 0 1 {name=l302 sig_type=std_logic lab=caln}
+C {devices/lab_pin.sym} 2220 70 0 1 {name=l303 sig_type=std_logic lab=vss}
 
 T {standard-Vt header, so the replica cannot charge in power-down; header and Mrepp wide, so their resistance adds little to Rrep at ss_cold} 790 10 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 140 0 0 {name=Mrepp L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
