@@ -11,7 +11,7 @@ KIT_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/synth/sequencer.spice
 
-.PHONY: review cal-sweep all netlists synth cosim standby-nodes layout extracted layout-png check-rtl test signoff ci pending clean block
+.PHONY: review review-pd-phases cal-sweep all netlists synth cosim standby-nodes layout extracted layout-png check-rtl test signoff ci pending clean block
 
 all: netlists synth cosim standby-nodes layout
 
@@ -90,6 +90,10 @@ review: netlists
 	tclsh scripts/trip.tcl build/blocks/ff_hot/review_wake/review_trip.txt
 	tclsh scripts/block.tcl review_long_pd ff_hot
 	tclsh scripts/trip.tcl build/blocks/ff_hot/review_long_pd/review_trip.txt
+
+# pd released at six phases of clk on the whole slice, two decks side by side, at tt unless CORNER is given
+review-pd-phases: netlists synth cosim
+	tclsh scripts/pd_phases.tcl $(or $(CORNER),tt)
 
 # V_cal sweep of the comparator, correction range and local step at every corner
 cal-sweep: netlists
