@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Wakes of the review_pd_phases bench: release phase, first gated edge, runts, ready count, codes.
+# pd release phases of the whole slice: gated clock, caldone and ready at each wake
 source [file join [file dirname [info script]] waves.tcl]
 source [file join [file dirname [info script]] block.tcl]
 
@@ -32,15 +32,17 @@ proc pd_phases::median {values} {
     return [lindex $sorted [expr {[llength $sorted] / 2}]]
 }
 
-# signed time from the nearest rising clk edge to the release
+# time from the last rising clk edge to the release, or a negative time to
+# the next one where that lies within an eighth of a period
 proc pd_phases::release_offset {clock_rises release} {
-    set best ""
+    set previous ""
+    set next ""
     foreach rise $clock_rises {
-        set offset [expr {$release - $rise}]
-        if {$best eq "" || abs($offset) < abs($best)} { set best $offset }
+        if {$rise <= $release} { set previous $rise } elseif {$next eq ""} { set next $rise }
     }
-    if {$best eq ""} { error "no rising clk edge in the record" }
-    return $best
+    if {$previous eq "" || $next eq ""} { error "the release at $release s is not between two rising clk edges" }
+    if {$next - $release < ($next - $previous) / 8.0} { return [expr {$release - $next}] }
+    return [expr {$release - $previous}]
 }
 
 # caldone pulses from a release to the first rise of ready after it
@@ -167,7 +169,7 @@ proc pd_phases::passes {wake} {
 }
 
 proc pd_phases::line {wake} {
-    return [format "release %+.2f ns from the rising clk edge: caldone %.3f V at the first gated edge, shortest gated pulse %.2f ns of %.2f (%s), ready after %d caldone pulses, %d code errors in %d conversions, %d missed, %s" \
+    return [format "release %+.2f ns from a rising clk edge: caldone %.3f V at the first gated edge, shortest gated pulse %.2f ns of %.2f (%s), ready after %d caldone pulses, %d code errors in %d conversions, %d missed, %s" \
         [dict get $wake offset_ns] [dict get $wake first_caldone] \
         [dict get $wake shortest_ns] [dict get $wake normal_ns] \
         [expr {[dict get $wake runt] ? "runt" : "no runt"}] [dict get $wake to_ready] \

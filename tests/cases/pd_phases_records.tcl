@@ -65,7 +65,7 @@ proc records::write {path args} {
         set rise [expr {$k * $period - $edge / 2}]
         set fall [expr {$rise + $high}]
         pulse clk $rise $fall
-        set open [expr {$rise + $edge / 2 < $down && ($rise + $edge / 2 > $up + 0.2e-9 || $k < 4)}]
+        set open [expr {($k < 4 && $rise + $edge / 2 < $down) || $rise + $edge / 2 > $up + 0.2e-9}]
         if {$open} {
             pulse clkg [expr {$rise + $delay}] [expr {$fall + $delay}]
             lappend starts [list $k [expr {$fall + $delay}]]
@@ -86,6 +86,7 @@ proc records::write {path args} {
     }
     set counted 0
     set index 0
+    set previous 0
     foreach start $starts {
         lassign $start k sample
         set awake [expr {$sample > $up}]
@@ -93,17 +94,21 @@ proc records::write {path args} {
         set code [expr {int(floor($input / $lsb)) + 32}]
         if {$awake && [incr index] == $wrong} { incr code }
         set end [expr {$k * $period + 30e-9}]
-        set next [expr {($k + 1) * $period + $delay}]
+        set next [expr {($k + 1) * $period - $edge / 2 + $delay}]
         pulse done $end $next
-        foreach bit {5 4 3 2 1 0} {
-            set value [expr {($code >> $bit) & 1}]
-            lappend bits($bit) [list $end [expr {1 - $value}] $value] [list [expr {$next + 1e-9}] $value [expr {1 - $value}]]
+        if {$code != $previous} {
+            foreach bit {5 4 3 2 1 0} {
+                set from [expr {($previous >> $bit) & 1}]
+                set to [expr {($code >> $bit) & 1}]
+                if {$from != $to} { lappend bits($bit) [list $end $from $to] }
+            }
+            set previous $code
         }
         set clear [expr {$next + $high}]
         if {!$awake && $clear > $down} {
             set clear [expr {$stale ? $first_sample + 1e-9 : $down + 1e-9}]
         }
-        pulse caldone [expr {$end + 2e-9}] $clear
+        pulse caldone $end $clear
         if {$awake && [incr counted] == $count} {
             pulse ready [expr {$next + 0.5e-9}] [expr {$stop + 1e-9}]
         }
@@ -126,11 +131,13 @@ proc records::write {path args} {
         foreach name {clk clkg pd caldone ready} { lappend values [level [set $name] 0 $time] }
         lappend values [expr {0.9 + $input / 2}] [expr {0.9 - $input / 2}] [level $done 0 $time]
         foreach bit {5 4 3 2 1 0} {
-            set initial [expr {[llength $bits($bit)] ? [lindex [lindex $bits($bit) 0] 1] : 0}]
-            lappend values [expr {$vdd * [level $bits($bit) $initial $time]}]
+            lappend values [expr {$vdd * [level $bits($bit) 0 $time]}]
         }
-        set line [join [lmap value $values { format %.9e $value }] " "]
-        if {$garble && [incr row] == 400} { set line [string range $line 0 40] }
+        set line [join [concat [format %.8g $time] [lmap value [lrange $values 1 end] { format %.4g $value }]] " "]
+        if {$garble && [incr row] == 40} {
+            puts $handle [string range $line 0 40]
+            break
+        }
         puts $handle $line
     }
     close $handle
@@ -138,7 +145,6 @@ proc records::write {path args} {
 
 set folder [file dirname [file normalize [info script]]]
 records::write [file join $folder pd_phases_good.txt]
-records::write [file join $folder pd_phases_mid_high.txt] release 6.25
 records::write [file join $folder pd_phases_runt.txt] release 6.25 runt 1
 records::write [file join $folder pd_phases_glitch.txt] glitch 1
 records::write [file join $folder pd_phases_count_31.txt] count 31
