@@ -250,9 +250,11 @@ Cases run outside CI
 --------------------
 
 These cases are make targets, run by hand once and not part of CI. Every
-figure below is schematic, from hand runs on 2026-12-20 with ``make block``
-(the review decks on commit 8282b63 and later commits of the same decks,
-the V_cal sweep on 8493d03).
+figure below is schematic. The review decks and the V_cal sweep were run on
+2026-12-20 with ``make review`` and ``make cal-sweep`` on the cells of commit
+ddc8749 (C_cal of two 26 um MIMs a side), and the pd phases with ``make
+review-pd-phases`` on commit 695e760 (C_cal of 26 um, before the step was
+lowered).
 
 .. list-table::
    :header-rows: 1
@@ -264,26 +266,37 @@ the V_cal sweep on 8493d03).
    * - Five 100 us power-downs of 10 conversions each, then a wake of 32,
        at ff_hot
      - ``make review``
-     - Nominal: 1.10 mV after the first 128 conversions, 0.66 mV after the
-       five short wakes and after the full wake. Mismatch sample 18: 4.19,
-       5.07 and 5.07 mV. Run on the first-cut comparator and sar_logic, not
-       yet on the second cut.
+     - Nominal (no mismatch): 0.66 mV after the first 128 conversions, after
+       the five short wakes and after the full wake. No mismatch sample was
+       run on these cells. The first-cut cells gave 1.10, 0.66 and 0.66 mV,
+       and 4.19, 5.07 and 5.07 mV for mismatch sample 18.
    * - A 1 ms power-down, then 32 conversions, at ff_hot
      - ``make review``
-     - Nominal: 1.98 mV after 128, 1.10 mV 2 us after the wake and 1.11 mV
-       after 32. Sample 18: 4.19 mV, beyond the 7.5 mV ramp, then 3.31 mV.
-       First-cut cells, like the case above.
+     - Nominal: 0.66 mV after 128, 2 us after the wake and after 32.
    * - V_cal sweep, correction range and local step at every corner, down to
        an aux common mode of 0 V
      - ``make cal-sweep``
-     - Range 48.2 mV at ss_cold and 60.4 to 77.1 mV elsewhere; step near zero
-       0.62 to 0.69 mV and at 25 mV 0.40 to 0.43 mV at the comparator input
-       (schematic). At an aux common mode of 0 V the gain falls to 0.62 of
-       its value at vcmt at ff_rc_high and 0.69 at ff_hot, with a reach of
-       29.7 and 33.9 mV.
+     - Range 48.3 mV at ss_cold and 59.3 to 77.2 mV elsewhere, reach at the
+       end of the sweep 46.9 to 51.3 mV (33.4 mV at ff_hot with the aux common
+       mode at 0 V). Step near zero 0.31 to 0.33 mV at the comparator input
+       (about 0.42 to 0.44 mV at the ADC input). At 25 mV the step away from
+       zero is 0.20 to 0.21 mV at the comparator input (about 0.27 mV at the
+       ADC input), below the plan's 0.3 mV, while the step toward zero, which
+       sets the convergence from 25 mV, is 0.40 to 0.42 mV.
    * - pd released in each phase of the clock on transistors
-     - none
-     - Not built. ``make check-rtl`` covers six release phases on the RTL.
+     - ``make review-pd-phases``
+     - The whole slice (schematic cells, sequencer in d_cosim) releases pd
+       0.1 ns before and after the rising edge, mid-high, 0.1 ns before and
+       after the falling edge, and mid-low. Two decks of
+       ``benches/review_pd_phases.sp`` each count 100 cycles from reset and
+       then wake three times from a 1 us power-down with the input held at
+       the middle of a code. At tt every phase gave caldone below 1 mV at the
+       first gated edge, no gated clock pulse shorter than the normal
+       12.5 ns, ready after exactly 32 caldone pulses, and the right code in
+       all 34 conversions after the wake. A release 0.1 ns ahead of the
+       rising edge held that edge back, and the first conversion followed one
+       period later. The run took 177 CPU-minutes. It was not run at ss_hot
+       or ff_hot.
 
 Crossed corners
 ---------------
