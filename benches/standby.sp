@@ -52,6 +52,7 @@ cdone done 0 20f
 cready ready 0 20f
 
 * steps of up to 10 ns: only the mean current after settling is measured here
+.option klu
 .tran 1n {pd_end} 0 10n
 
 .control

@@ -50,6 +50,9 @@ cd0 d0 0 20f
 cdone done 0 20f
 cready ready 0 20f
 
+* KLU factors the slice's matrix about four times faster than Sparse 1.3, the
+* default here, and gives the same codes and counts.
+.option klu
 .tran 20p {tstop} 0 200p
 
 .control
