@@ -64,7 +64,7 @@ xload vdd vss clk pdl rst_n outp outn tswl trkl b5l b4l b3l b2l b1l b0l latchl c
 + d5l d4l d3l d2l d1l d0l donel caldonel eocl clkgl sar_logic
 
 .save v(vin) v(outp) v(outn)
-.option trtol=1
+.option trtol=1 klu
 .tran 20p {tend} 0 100p
 
 * ADC input at each sampling edge and both outputs at the end of each latch
