@@ -86,7 +86,6 @@ btemperature temperature 0 v = temper
 .param tstop={7*period+12n}
 * The StrongARM regenerates in about 100 ps at ff_hot, and a 100 ps maximum
 * step let it resolve the wrong way (12 LSB of code error); 50 ps does not.
-.option klu
 .tran 20p {tstop} 0 50p
 
 .control
