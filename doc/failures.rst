@@ -587,3 +587,47 @@ turnover with a bench current, with the residue sign alternating each cycle,
 and refers the difference of the two turnovers to the ADC input by the shift
 of two trip-point ramps taken 16 mV of imbalance apart. At tt this reads
 0.03 mV.
+
+Second drawing of the comparator still too slow
+-----------------------------------------------
+
+The comparator was redrawn as a cluster: the preamplifier in two rows facing
+their own channel with the input and auxiliary pairs as cross-quads, the
+StrongARM on a second channel above, the slow parts in one row to the right.
+Its extraction still carries 35 fF on each preamplifier output, 13.8 fF on
+each StrongARM output and 44 fF on outp and outn (1 to 2 fF estimated in the
+schematic), so it decides 1 mV in 2.75 ns at ss_cold against 1.85 ns on the
+schematic. In the slice it gave a margin of 10.77 ns at tt and 17.20 ns at
+ff_hot, and at ss_cold and ss_hot no conversion ended after the first
+sampling edge (convert, extracted layout of commit 1a37f2c). The slice keeps
+the schematic. Removing the replica chain's wiring (35 fF) takes 0.45 ns off
+the fire delay at ss_cold, and removing the StrongARM's about 0.5 ns, so the
+fire gate, the replica detector and the output buffers must be sized for
+drawn loads before a third drawing.
+
+Wiring asymmetry became offset
+------------------------------
+
+In the cluster drawing, tracks beside only one half of a pair gave xp 1.1 fF
+more to ltail than xn and moved the trip point by several mV. An ABBA input
+pair in one row left xn with 0.25 fF more to latchb, lreset and vdd, and the
+-1 mV decision went the wrong way. An equalizer in the lower row put 0.77 fF
+from latchb onto inp against 0.12 fF onto inn. Shields beside every half of a
+fast pair, mirrored spans, equal reach on both nets of a pair, the outer
+input devices turned gates inward and the equalizer back in its own row
+brought the halves within about 1 %. The extracted trip point is still
+1.754 mV at tt and 3.754 mV at ff_hot, and the slow corners read none, because
+the slow decision magnifies what asymmetry is left.
+
+Loop deck with KLU or a 100 ps step
+-----------------------------------
+
+With KLU and a 100 ps maximum step the loop deck stepped C_cal the right way
+in only 6 of 12 conversions at tt, because the slot decision resolved the
+wrong way. With KLU at the 50 ps step, the operating point at ss_hot fell
+back to a transient one and both cores lost their C_cal imbalance before the
+first edge (6 of 12 again). The loop deck keeps Sparse 1.3 and 50 ps. KLU is
+used in wakeup, standby and trip, where every code, count and trip decision
+was the same as with Sparse 1.3. Convert with KLU changed one code at tt and
+one at ff_hot, and its operating point at ss_cold did not converge, so it
+keeps Sparse 1.3 too.
