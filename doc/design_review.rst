@@ -246,6 +246,22 @@ says plainly that none does yet; open cases are also rows of
      - ``make check-rtl``: a power-down 100 and 40 cycles into the reset
        count (32 and 88 expected), two and three short wakes in a row (32).
 
+Found in the drawings
+---------------------
+
+Both drawings of the comparator showed that the schematic's estimated wire
+loads are far too small for its fast nets. The cluster drawing carries 35 fF
+on each preamplifier output, 13.8 fF on each StrongARM output, 44 fF on outp
+and outn and about 35 fF on the replica chain, against 1 to 2 fF in the
+schematic, and lreset, latchb, latchd and settled_n had no estimate at all
+(39, 31, 6.7 and 6.3 fF drawn). The schematic's margins at ss_cold and ss_hot
+(convert) are therefore optimistic: with either drawing extracted, no
+conversion ends at the slow corners. This is open, severity high, because it
+blocks the extracted comparator from the slice and the rate row at the slow
+corners on any drawn comparator. The fix is to size the fire gate, the
+replica detector and the output buffers for drawn loads, and to estimate the
+comparator's wire loads from the drawing, before a third drawing.
+
 Cases run outside CI
 --------------------
 
