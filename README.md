@@ -30,37 +30,43 @@ its section 3.5.1.
 
 The figures below come from the schematic netlists (xschem leaf cells with
 their estimated wire loads, the kit's SPICE for the sequencer's cells),
-simulated in ngspice 45 by `signoff sim` on commit 1ce7b81 on 2026-12-20,
-one bench at a time at the four locked corners. The CI run of commit 5da8772
-(the same circuits) gave the same rows, with the verdicts SIGNOFF OPEN for
-both configurations. The drawn comparator is
-checked on its own (DRC, LVS, extraction) by `signoff run
+simulated in ngspice 45 by `signoff run signoff/vicwakesar.toml` on commit
+40ae5fe on 2026-12-20, at the four locked corners. The drawn comparator is
+checked on its own (DRC, LVS, extraction, its trip row) by `signoff run
 signoff/comparator.toml`, but the slice still simulates the comparator's
-schematic, because the first drawing is too slow (see below). The model rows
-have no model yet. `signoff/pending` lists every row that is not met.
+schematic, because the drawing is too slow for the slow corners (see below).
+The mismatch rows draw 20 samples a corner, and a change to the netlists
+changes the draw, so samples of different commits are not comparable one by
+one. The model rows have no model yet. `signoff/pending` lists every row that
+is not met.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
-| rate (margin to the next clk rise) | at least 5 ns | 18.12 ns | 8.78 ns | 9.46 ns | 22.91 ns | schematic, convert | met on the schematic |
+| rate (margin to the next clk rise) | at least 5 ns | 18.15 ns | 8.75 ns | 9.43 ns | 22.87 ns | schematic, convert | met on the schematic |
 | function (code error) | at most 1 LSB | 1 | 1 | 1 | 1 | schematic, convert | met |
 | power | at most 0.7 mW | 0.400 mW | | | | schematic, convert | met |
 | trip (own row) | at most 2 mV | 0.246 mV | 0.254 mV | 0.754 mV | 0.246 mV | schematic, trip | met |
-| overload (own row) | at most 3.1 mV | 0.186 mV | 0.906 mV | 0.186 mV | 0.542 mV | schematic, overload | met |
-| residue_split (own row) | at most 0.3 mV | 0.819 mV | 0.546 mV | 0.887 mV | 0.205 mV | schematic, overload | missed |
+| overload (own row) | at most 3.1 mV | 0.178 mV | 0.913 mV | 0.178 mV | 0.186 mV | schematic, overload | met |
+| residue_split (own row) | at most 0.3 mV | 0.030 mV | 0.064 mV | 0.026 mV | 0.040 mV | schematic, overload | met |
 | loop_steps (own row) | 12 of 12 | 12 | 12 | 12 | 12 | schematic, loop | met |
-| loop_step (own row) | 0.3 to 0.7 mV | 0.905 mV | 0.856 mV | 0.875 mV | 1.071 mV | schematic, loop | missed |
-| wake_offset, 20 samples | at most 3.1 mV | 1.54 mV | 2.86 mV | 2.86 mV | 3.32 mV, and no value in one sample | schematic, offset | missed at ff_hot |
-| cold_offset, 20 samples | at most 3.1 mV | 1.54 mV | 2.42 mV | 1.98 mV | 4.19 mV, and no value in one sample | schematic, offset | missed at ff_hot |
-| uncal_offset, 20 samples (reported) | none | 21.1 mV worst, 4.97 mV sigma | 18.9 mV, 3.91 mV sigma | 18.9 mV, 4.42 mV sigma | 25.6 mV worst, no value in one sample | schematic, offset | reported |
-| wake_16 (stretch) | at most 3.1 mV | 1.54 mV | 2.42 mV | 2.42 mV | 2.87 mV, and no value in one sample | schematic, offset | printed |
+| loop_step (own row) | 0.3 to 0.7 mV | 0.462 mV | 0.418 mV | 0.447 mV | 0.544 mV | schematic, loop | met |
+| wake_offset, 20 samples | at most 3.1 mV | 1.25 mV | 1.75 mV | 1.25 mV | 3.75 mV | schematic, offset | missed at ff_hot |
+| cold_offset, 20 samples | at most 3.1 mV | 1.25 mV | 3.25 mV | 0.75 mV | 3.25 mV | schematic, offset | missed at ss_cold and ff_hot |
+| uncal_offset, 20 samples (reported) | none | 20.4 mV worst | 20.4 mV | 20.4 mV | 42 mV | schematic, offset | reported |
+| wake_16 (stretch) | at most 3.1 mV | 1.25 mV | 2.25 mV | 1.25 mV | 3.25 mV | schematic, offset | missed at ff_hot |
 | codes (missing codes on the slow ramp) | 0 | 0 | | | | schematic, wakeup | met |
 | ready_reset | exactly 128 cycles | 128 | | | | schematic, wakeup (sequencer in d_cosim) | met |
 | ready_wake | exactly 32 cycles | 32 | | | | schematic, wakeup (sequencer in d_cosim) | met |
 | standby | at most 1 uA | 0.042 uA | | | | schematic, standby at 70 C | met |
 | standby_nodes (own row) | 0 nodes | 0 | | | | schematic, standby at 70 C | met |
-| rate_30 (stretch) | at least 5 ns | 5.63 ns | | | | schematic, convert at 30 MS/s | met at tt, the only corner it asks |
+| rate_30 (stretch) | at least 5 ns | 5.59 ns | | | | schematic, convert at 30 MS/s | met at tt, the only corner it asks |
 | dnl, sndr, agree | | not built | | | | model | pending |
 | sequencer_bench, sequencer_reset, flow_setup, flow_hold, flow_violations | | not built | | | | | pending |
+
+The offset figures are trip points on a 0.5 mV grid. Reading the offset
+deck's decisions showed that a loose reltol (2e-3) moved trip points at
+ff_hot by up to 5 mV, so every deck now keeps the default, see
+`doc/failures.rst`.
 
 Every slow and fast figure of the first landing was simulated at 1.8 V,
 because each deck set `vdd` again after the corner's header. The decks no
@@ -81,20 +87,22 @@ settled fraction is the preamplifier output at fire over its final value
 | ss_hot | 1.83 ns | 1.75 ns | 1.21 ns | 0.23 ns | 1.01 | 59.2 uA |
 | ff_hot | 0.97 ns | 0.92 ns | 0.61 ns | 0.12 ns | 1.02 | 109 uA |
 
-The drawn comparator (`layout/comparator.tcl`, 326.7 x 91.5 um, picture in
-`doc/comparator_layout.png`) passes DRC in Magic and KLayout and matches the
-schematic in LVS, less the estimated wire loads that the drawing replaces.
-Its extraction carries 1290 fF of wiring, with 17.6 fF on each StrongARM
-output and 28 fF on each preamplifier output against 1 and 2 fF estimated,
-so the extracted comparator decides 1 mV in 2.04 ns at tt and 3.02 ns at
-ss_cold (`benches/comparator_speed_drawn.sp`, extracted layout of commit
-e18a7eb). Its trip point is 0.754 mV at tt and 1.254 mV at ff_hot, and at
-ss_cold and ss_hot the trip deck reads an unresolved decision (`signoff sim
-signoff/comparator.toml trip`, same commit). In the slice, with the second
-cut of sar_logic, it left a margin of 4.66 ns at tt (convert, extracted
-comparator, commit 221fe3d). A
-compact drawing with local wiring of the StrongARM is the next step, and
-until then the slice keeps the schematic.
+The drawn comparator (`layout/comparator.tcl`, 332.9 x 143.5 um, picture in
+`doc/comparator_layout.png`) places the preamplifier in two rows facing their
+own channel, with the input and auxiliary pairs as cross-quads, the StrongARM
+and its buffers on a second channel above, and the slow parts in a row to the
+right with C_cal and C_s centred over the loop's switches. It passes DRC in
+Magic and KLayout and matches the schematic in LVS, less the estimated wire
+loads that the drawing replaces. The p and n halves of every fast pair match
+within about 1 %, but the wiring is still far heavier than the schematic
+assumes: 35 fF on each preamplifier output, 13.8 fF on each StrongARM output
+and 44 fF on outp and outn, against 1 to 2 fF estimated. The extracted
+comparator therefore decides 1 mV in 1.85 ns at tt and 2.75 ns at ss_cold
+(`benches/comparator_speed_drawn.sp`, extracted layout of commit 1a37f2c).
+In the slice it gave a margin of 10.77 ns at tt and 17.20 ns at ff_hot, and at
+ss_cold and ss_hot no conversion ended (convert, same layout). The slice keeps
+the comparator's schematic until the comparator is sized for drawn loads, see
+`doc/design_review.rst`.
 
 ![drawn comparator](doc/comparator_layout.png)
 
@@ -143,7 +151,7 @@ and `signoff/comparator.toml` (the drawn comparator).
 | `make signoff` | `signoff run` on both configurations |
 | `make ci` | all of the above, in that order |
 | `make block BENCH=name CORNER=ss_cold` | one hand-run block bench at a locked or crossed corner (`scripts/block.tcl`) |
-| `make review`, `make cal-sweep` | design-review cases run by hand, see `doc/design_review.rst` |
+| `make review`, `make cal-sweep`, `make review-pd-phases` | design-review cases run by hand, see `doc/design_review.rst` |
 | `make extracted`, `make layout-png` | the comparator's extracted netlist for `benches/comparator_speed_drawn.sp`, and its picture |
 
 One bench at one corner runs with
@@ -160,19 +168,19 @@ is judged only by signoff's last line, and only `SIGNOFF PASS` is signed off.
 ## Benches
 
 Sign-off benches, run by `signoff` at every corner that a row asks for. The
-CPU column is the time of each run in the CI run of commit 5da8772 (a fresh
-clone, `bash .ci/run` with an empty HOME, 8 runs side by side on 8 cores), in
-which every run held one core.
+CPU column is the time of each run in `signoff run signoff/vicwakesar.toml -j
+8` on commit 40ae5fe (8 runs side by side on 8 cores, each holding one core),
+read from the start and end of each run's files.
 
 | Bench | Deck and measurement | What it does | CPU a run |
 |---|---|---|---|
-| convert | `benches/convert.sp`, `scripts/convert.tcl` | twelve conversions of the whole slice at {fs}: inputs 1/16 LSB and 1.5 LSB inside full scale and 0.4 mV above transitions at several bits; code error, margin and power | 8.7 to 10 min, 6.1 min at 30 MS/s |
-| wakeup | `benches/wakeup.sp`, `scripts/wakeup.tcl` | reset, a slow ramp through the 128 calibration cycles, 1 us power-down, wake; missing codes and both ready counts | 50 min (over the 45-minute cap) |
-| standby | `benches/standby.sp`, `scripts/standby.tcl`, `scripts/standby_nodes.tcl` | three conversions, then 155 us of power-down at 70 C, the clock running through its first 5 us and last 10 us; largest 1 us average of the supply current, and the sar_logic gate nodes between 0.3 and 1.5 V at its end | 11.4 min |
-| offset | `benches/offset.sp`, `benches/slot_timing.spice`, `scripts/trip.tcl` | comparator and loop behind a stand-in of the cdac's own devices, with the slot pulses of the core at the corner; cold start from both C_cal plates at 0 V with the reset held through power-down; trip points at the ADC input with the loop frozen before calibration, after 128 cycles, and 16 and 32 cycles after a 100 us power-down | about 59 s a sample (78 min for all 80) |
-| trip | `benches/trip.sp`, `scripts/nominal_trip.tcl` | comparator behind the real cdac, loaded by the real sar_logic; MSB decisions on a slow ramp, the nominal trip point | 1.0 to 1.2 min |
-| overload | `benches/overload.sp`, `scripts/overload.tcl` | as offset, without mismatch: 100 conversions at twice full scale, then the trip point; trip points after +1 and -1 LSB residues | 1.5 to 1.6 min |
-| loop | `benches/loop.sp`, `scripts/loop.tcl` | two whole cores (cdac, comparator, sar_logic) with C_cal set 10 mV off either way, six conversions each; conversions that stepped toward balance and the mean step | 3.9 to 6.2 min |
+| convert | `benches/convert.sp`, `scripts/convert.tcl` | twelve conversions of the whole slice at {fs}: inputs 1/16 LSB and 1.5 LSB inside full scale and 0.4 mV above transitions at several bits; code error, margin and power | 7.5 to 8.6 min, 6.2 min at 30 MS/s |
+| wakeup | `benches/wakeup.sp`, `scripts/wakeup.tcl` | reset, a slow ramp through the 128 calibration cycles, 1 us power-down, wake; missing codes and both ready counts | 39 min |
+| standby | `benches/standby.sp`, `scripts/standby.tcl`, `scripts/standby_nodes.tcl` | three conversions, then 155 us of power-down at 70 C, the clock running through its first 5 us and last 10 us; largest 1 us average of the supply current, and the sar_logic gate nodes between 0.3 and 1.5 V at its end | 7.1 min |
+| offset | `benches/offset.sp`, `benches/slot_timing.spice`, `scripts/trip.tcl` | comparator and loop behind a stand-in of the cdac's own devices, with the slot pulses of the core at the corner; cold start from both C_cal plates at 0 V with the reset held through power-down; trip points at the ADC input with the loop frozen before calibration, after 128 cycles, and 16 and 32 cycles after a 100 us power-down | 54 to 90 s a sample, 72 s on average (95 min for all 80) |
+| trip | `benches/trip.sp`, `scripts/nominal_trip.tcl` | comparator behind the real cdac, loaded by the real sar_logic; MSB decisions on a slow ramp, the nominal trip point | 0.8 to 0.9 min |
+| overload | `benches/overload.sp`, `scripts/overload.tcl` | as offset, without mismatch: 100 conversions at twice full scale, then the trip point; a walk of C_cal through the shorted decision's turnover with +1 and -1 LSB residues ahead of the short, referred to the ADC input by two ramps | 2.2 to 2.7 min |
+| loop | `benches/loop.sp`, `scripts/loop.tcl` | two whole cores (cdac, comparator, sar_logic) with C_cal set 10 mV off either way, six conversions each; conversions that stepped toward balance and the mean step | 4.0 to 7.4 min |
 
 The whole slice costs about 25 s of CPU a conversion at tt with the sequencer
 as kit-cell transistors, and about 14 s with the sequencer in d_cosim, where
@@ -182,17 +190,19 @@ while convert and standby keep its kit-cell transistors for timing and
 leakage. The whole-core decks step at 50 ps at most, because the StrongARM
 regenerates in about 100 ps at ff_hot and a 100 ps step resolved such
 decisions the wrong way (12 LSB of code error); the wakeup record keeps
-200 ps with trtol at 1 at tt. Loosening reltol to 2e-3 in convert changed
-three codes at tt, so it stays at its default. The standby record holds the
-clock low through 140 us of its power-down, which took its CPU from about
-60 minutes to about 9.
+200 ps with trtol at 1 at tt. Wakeup, standby and trip use the KLU solver,
+which gave exactly the same codes, counts, standby current and trip decisions
+as Sparse 1.3 for about two thirds of the CPU. Convert and loop keep Sparse
+1.3, because KLU changed one convert code at tt and at ff_hot and lost the
+operating point at ss_cold (convert) and ss_hot (loop). Every deck keeps the
+default reltol. The standby record holds the clock low through 140 us of its
+power-down.
 
-That CI run took 58 minutes and 205 CPU-minutes in all, faults and the
-comparator's own configuration included. This is over the plan's budget of
-180 CPU-minutes, and the wakeup record alone is over the 45-minute cap for
-one run, so a 2-core machine would need about 105 minutes. The offset deck
-(59 s a sample against 25) and the wakeup record are the two to cut first,
-see `signoff/pending`.
+That run took about 215 CPU-minutes of simulation before its fault run, and
+about 50 minutes of wall time. This is over the plan's budget of 180
+CPU-minutes, mostly because the offset deck costs 72 s a sample against 25:
+the trtol of 1 that balanced StrongARM decisions need sets about 270 time
+points a cycle. See `signoff/pending`.
 
 Block benches, run by hand while designing (schematic, tt unless named; `make block` runs them at any corner):
 
@@ -201,9 +211,10 @@ Block benches, run by hand while designing (schematic, tt unless named; `make bl
 | `benches/cdac_settle.sp` | sampling time constant 0.164 ns (0.238 ns at ss_cold), attenuation 0.747, transfer error 0.024 LSB, bit step settled to 1/8 LSB in 0.47 ns | 10.5 s |
 | `benches/cdac_leak.sp` | cdac leakage at 70 C, 0.9 nA in power-down | 7.7 s |
 | `benches/sar_logic_tb.sp` | one conversion per told code with a stand-in comparator, codes 0 and 63 calibrating, an unresolved slot, a held reset through power-down: bit cycle 1.25 ns, slot 4.01 ns, margin 24.6 ns with the stand-in, power-down leakage 4.5 nA at 70 C | 105 to 148 s |
-| `benches/sar_logic_vcmt.sp` | C_cal reaches 95 % of vcmt 418 ns after a wake at tt, and the held reset's replica fires at 456 ns | 1 s |
+| `benches/sar_logic_vcmt.sp` | C_cal reaches 95 % of vcmt 730 ns after a wake at tt, and the held reset's replica fires at 817 ns (890 and 970 ns at ss_cold, 581 and 654 ns at ff_hot) | 1 s |
 | `benches/review_core_timing.sp` | slot pulses of sar_logic in the whole core, copied into `benches/slot_timing.spice` | 35 to 45 s |
+| `benches/review_pd_phases.sp` | `make review-pd-phases`: pd released at six phases of clk on the whole slice, see `doc/design_review.rst` | 88 min a deck, two decks |
 | `benches/comparator_speed.sp` | decision time, fire delay and settled fraction with the real cdac and sar_logic as loads, see Results | 43 to 75 s |
 | `benches/comparator_speed_drawn.sp` | the same on the extracted comparator | 43 to 69 s |
-| `benches/comparator_cal.sp` | correction range 60.4 mV, step 0.62 mV near zero and at least 0.40 mV at 25 mV (comparator input), also at an aux common mode down to 0 V | 3.5 to 27 s |
+| `benches/comparator_cal.sp` | correction range 60.5 mV, step 0.31 mV near zero and 0.20 mV away from zero at 25 mV (comparator input), also at an aux common mode down to 0 V | 3.5 to 27 s |
 | `benches/comparator_leak.sp` | 11 nA in power-down at 70 C, C_cal droop of 36 uV differential in 100 us | 0.5 s |
