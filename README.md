@@ -199,7 +199,11 @@ default reltol. The standby record holds the clock low through 140 us of its
 power-down.
 
 That run took about 215 CPU-minutes of simulation before its fault run, and
-about 50 minutes of wall time. This is over the plan's budget of 180
+about 50 minutes of wall time. The CI run of commit 5520a1c (a fresh clone,
+`bash .ci/run` with an empty HOME, 8 cores) gave the same rows and verdicts
+(SIGNOFF OPEN for both configurations, faults PASS, 127 tcltest cases
+passed) in 45 minutes of wall time and about 201 CPU-minutes in the slice's
+simulations before its fault run. This is over the plan's budget of 180
 CPU-minutes, mostly because the offset deck costs 72 s a sample against 25:
 the trtol of 1 that balanced StrongARM decisions need sets about 270 time
 points a cycle. See `signoff/pending`.
