@@ -351,3 +351,15 @@ sar_logic's on 7f34718 and, for its calibration window, e7219f6.
        fast while the logic is slow.
    * - sequencer
      - Not run at crossed corners: its only bench is the RTL check.
+   * - C_cal of two 26 um MIMs a side, ``sar_logic_vcmt`` and
+       ``comparator_cal``, rerun on commit eae1e4d
+     - The vcmt replica fires after C_cal has reached 95 % of vcmt at every
+       crossing: 960 against 879 ns (ss_cold_hv), 687 against 586 ns
+       (ff_hot_lv), 648 against 565 ns (ss_rc_low) and 1107 against 961 ns
+       (ff_rc_high). Step near zero 0.31 to 0.33 mV and 0.20 to 0.21 mV away
+       from zero at 25 mV (comparator input). At an aux common mode of 0 V the
+       gain keeps 0.62 of its value at ff_rc_high, with a reach of 29.2 mV.
+       At ff_hot_lv the sweep's usable-range measurement found no point with
+       a step of 0.3 mV away from zero and stopped, so its range and step were
+       not printed (gain 0.0906 near zero, 0.81 of it at 0 V). Nothing else
+       failed.
