@@ -14,6 +14,16 @@ proc convert::ideal_code {differential} {
     return [expr {min(63, max(0, $code))}]
 }
 
+# code on the bit levels at time read, or "" where done is low then; levels in bit order d5 to d0
+proc convert::code_at {time done levels read half} {
+    if {[waves::at $time $done $read] <= $half} { return "" }
+    set code 0
+    foreach level $levels {
+        set code [expr {2 * $code + ([waves::at $time $level $read] > $half)}]
+    }
+    return $code
+}
+
 # one record per sampling edge between from and to: {input ideal code margin_ns}
 # code is "" where done was low when the bits were read
 proc convert::records {table vdd {from -1} {to Inf}} {
@@ -25,6 +35,7 @@ proc convert::records {table vdd {from -1} {to Inf}} {
     set rises [waves::crossings $time $clock $half rise]
     set ends [waves::crossings $time [waves::column $table v(xdut.eoc)] $half rise]
     set done [waves::column $table v(done)]
+    set levels [lmap bit $bits {waves::column $table v($bit)}]
     set positive [waves::column $table v(inp_src)]
     set negative [waves::column $table v(inn_src)]
     set records {}
@@ -35,15 +46,7 @@ proc convert::records {table vdd {from -1} {to Inf}} {
         set end [waves::next_after $ends $sample]
         if {$end eq ""} { error "no end of conversion after the sampling edge at $sample s" }
         set input [expr {[waves::at $time $positive $sample] - [waves::at $time $negative $sample]}]
-        set read [expr {$next - 0.5e-9}]
-        set code ""
-        if {[waves::at $time $done $read] > $half} {
-            set code 0
-            foreach bit $bits {
-                set level [waves::at $time [waves::column $table v($bit)] $read]
-                set code [expr {2 * $code + ($level > $half)}]
-            }
-        }
+        set code [code_at $time $done $levels [expr {$next - 0.5e-9}] $half]
         lappend records [list $input [ideal_code $input] $code [expr {($next - $end) * 1e9}]]
     }
     if {[llength $records] == 0} { error "no whole conversion in the record" }

@@ -2,18 +2,10 @@
 # pd release phases of the whole slice: gated clock, caldone and ready at each wake
 source [file join [file dirname [info script]] waves.tcl]
 source [file join [file dirname [info script]] block.tcl]
+source [file join [file dirname [info script]] convert.tcl]
 
 namespace eval pd_phases {
-    variable lsb 0.0125
-    variable bits {d5 d4 d3 d2 d1 d0}
     variable wake_count 32
-}
-
-# code k covers (k - 32) to (k - 31) LSB, clipped to 0 and 63
-proc pd_phases::ideal_code {differential} {
-    variable lsb
-    set code [expr {int(floor($differential / $lsb)) + 32}]
-    return [expr {min(63, max(0, $code))}]
 }
 
 # high pulses as {rise fall} pairs; a pulse still high at the end is left out
@@ -61,7 +53,6 @@ proc pd_phases::cycles_to_ready {caldone_rises ready_rises release limit} {
 # glitch on the gated clock above vdd/4 between the release and its first
 # rising edge. Codes are read 0.5 ns before the next gated rising edge.
 proc pd_phases::wakes {table vdd} {
-    variable bits
     variable wake_count
     set time [waves::column $table time]
     set half [expr {$vdd / 2.0}]
@@ -73,7 +64,7 @@ proc pd_phases::wakes {table vdd} {
     set done [waves::column $table v(done)]
     set positive [waves::column $table v(inp_src)]
     set negative [waves::column $table v(inn_src)]
-    foreach bit $bits { set level($bit) [waves::column $table v($bit)] }
+    set levels [lmap bit $convert::bits {waves::column $table v($bit)}]
 
     set clock_rises [waves::crossings $time $clock $half rise]
     set clock_falls [waves::crossings $time $clock $half fall]
@@ -127,15 +118,8 @@ proc pd_phases::wakes {table vdd} {
             if {$next eq "" || $next > $limit} break
             incr conversions
             set input [expr {[waves::at $time $positive $sample] - [waves::at $time $negative $sample]}]
-            set read [expr {$next - 0.5e-9}]
-            set code ""
-            if {[waves::at $time $done $read] > $half} {
-                set code 0
-                foreach bit $bits {
-                    set code [expr {2 * $code + ([waves::at $time $level($bit) $read] > $half)}]
-                }
-            }
-            if {$code ne [ideal_code $input]} { incr errors }
+            set code [convert::code_at $time $done $levels [expr {$next - 0.5e-9}] $half]
+            if {$code ne [convert::ideal_code $input]} { incr errors }
         }
         set missed 0
         foreach rise $clock_rises {

@@ -32,8 +32,8 @@ test pd_phases-offset-4 {a release outside the clock record fails} -body {
 } -returnCodes error -match glob -result {*not between two rising clk edges}
 
 test pd_phases-code-1 {middle of codes 12 and 45, and both clips} -body {
-    list [pd_phases::ideal_code -0.24375] [pd_phases::ideal_code 0.16875] \
-        [pd_phases::ideal_code -0.9] [pd_phases::ideal_code 0.9]
+    list [convert::ideal_code -0.24375] [convert::ideal_code 0.16875] \
+        [convert::ideal_code -0.9] [convert::ideal_code 0.9]
 } -result {12 45 0 63}
 
 test pd_phases-median-1 {median does not depend on the order} -body {
