@@ -48,19 +48,12 @@ proc overload::turnovers {path} {
 
     set result {}
     foreach sign {1 -1} {
-        set found {}
-        set unresolved 0
+        set pairs {}
         foreach cycle $cycles {
             lassign $cycle residue decision imbalance
-            if {$residue != $sign} continue
-            if {$decision > 0.5} {
-                lappend found [list $imbalance 1]
-            } elseif {$decision < -0.5} {
-                lappend found [list $imbalance -1]
-            } else {
-                incr unresolved
-            }
+            if {$residue == $sign} { lappend pairs [list $imbalance $decision] }
         }
+        lassign [trip::classify $pairs] found unresolved
         set total [expr {[llength $found] + $unresolved}]
         if {$total < 16} { error "the walk has $total cycles of residue $sign" }
         if {$unresolved > 0.1 * $total} { error "the walk left $unresolved of $total decisions of residue $sign unresolved" }

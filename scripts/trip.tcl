@@ -6,24 +6,35 @@ namespace eval trip {
     variable names {uncal cold wake16 wake}
 }
 
-# decisions of one ramp as a list of {vd sign}, sign 1 for outp and -1 for outn
-proc trip::decisions {table ramp} {
+# {x sign} for each {x value} whose value is beyond +-0.5, sign 1 for outp and
+# -1 for outn, and the count of those left between, as {found unresolved}
+proc trip::classify {pairs} {
     set found {}
     set unresolved 0
+    foreach pair $pairs {
+        lassign $pair x value
+        if {$value > 0.5} {
+            lappend found [list $x 1]
+        } elseif {$value < -0.5} {
+            lappend found [list $x -1]
+        } else {
+            incr unresolved
+        }
+    }
+    return [list $found $unresolved]
+}
+
+# decisions of one ramp as a list of {vd sign}, sign 1 for outp and -1 for outn
+proc trip::decisions {table ramp} {
+    set pairs {}
     foreach index [waves::column $table ramp] vd [waves::column $table vd] \
             outp [waves::column $table outp] outn [waves::column $table outn] {
         # linearize can land a sample a femtosecond into the edge of the mark
         if {abs($index - round($index)) > 1e-3} { error "ramp index $index is not a whole number" }
         if {round($index) != $ramp} continue
-        set difference [expr {$outp - $outn}]
-        if {$difference > 0.5} {
-            lappend found [list $vd 1]
-        } elseif {$difference < -0.5} {
-            lappend found [list $vd -1]
-        } else {
-            incr unresolved
-        }
+        lappend pairs [list $vd [expr {$outp - $outn}]]
     }
+    lassign [classify $pairs] found unresolved
     set total [expr {[llength $found] + $unresolved}]
     if {$total < 8} { error "ramp $ramp has $total decisions" }
     if {$unresolved > 0.1 * $total} { error "ramp $ramp left $unresolved of $total decisions unresolved" }
