@@ -550,7 +550,7 @@ of 0.86 to 1.07 mV at the ADC input (loop deck, schematic), against 0.3 to
 generator draws nothing larger than 30 um, which lowers the step by the ratio
 of the capacitances without narrowing the correction range: 0.48 mV at tt and
 0.57 mV at ff_hot with one 36 um MIM of nearly the same value (loop deck,
-schematic). The larger C_cal loads vcmt during the clear after a reset in
+schematic, commit ea7a76b). The larger C_cal loads vcmt during the clear after a reset in
 power-down, so vcmt reaches 95 % after about 730 ns at tt instead of 420 ns,
 and the vcmt replica in sar_logic went from 400 to 720 um of res_high_po
 (817 ns at tt, 970 ns at ss_cold, 654 ns at ff_hot, each later than the 95 %
@@ -569,7 +569,8 @@ Loose reltol moved the offset deck's trip points
 ------------------------------------------------
 
 The offset, overload and review decks ran with ``reltol=2e-3`` to save Newton
-iterations. At ff_hot, sample 8 read an uncalibrated offset of -8.4 mV and a
+iterations. At ff_hot, sample 8 (schematic with one 36 um C_cal, the cells of
+commit ea7a76b) read an uncalibrated offset of -8.4 mV and a
 cold-start offset of -2.75 mV with it, against -3.6 mV and 0.25 mV at the
 default reltol, at 3e-4 and at 1e-4 (the same deck cut after the cold-start
 ramp, about 38 s of CPU at 2e-3 and 50 s at the default). The decks now keep
@@ -586,7 +587,7 @@ deck now holds the share off and walks C_cal through the shorted decision's
 turnover with a bench current, with the residue sign alternating each cycle,
 and refers the difference of the two turnovers to the ADC input by the shift
 of two trip-point ramps taken 16 mV of imbalance apart. At tt this reads
-0.03 mV.
+0.03 mV (schematic, signoff run of commit 40ae5fe).
 
 Second drawing of the comparator still too slow
 -----------------------------------------------
@@ -631,3 +632,16 @@ used in wakeup, standby and trip, where every code, count and trip decision
 was the same as with Sparse 1.3. Convert with KLU changed one code at tt and
 one at ff_hot, and its operating point at ss_cold did not converge, so it
 keeps Sparse 1.3 too.
+
+Calibrated offset above 3.1 mV in single samples
+------------------------------------------------
+
+After the step was lowered, the offset deck still read 3.25 mV cold at
+ss_cold sample 14 and ff_hot sample 4, and 3.75 mV after the wake at ff_hot
+sample 4 (schematic, signoff run of commit 40ae5fe). In the worst samples the
+residual has the sign of the uncalibrated offset, so the loop balances the
+shorted decision on part of an offset that the conversion's decisions see
+whole. A longer short ahead of the slot decision at ff_hot (1.2 ns against
+0.39 ns, tried in the offset deck on two samples of the one-36-um C_cal
+draw) left them at 3.75 and 2.75 mV, so the short's settling is not the
+cause. The cause is not isolated, and both rows stay open.

@@ -215,10 +215,10 @@ Block benches, run by hand while designing (schematic, tt unless named; `make bl
 | `benches/cdac_settle.sp` | sampling time constant 0.164 ns (0.238 ns at ss_cold), attenuation 0.747, transfer error 0.024 LSB, bit step settled to 1/8 LSB in 0.47 ns | 10.5 s |
 | `benches/cdac_leak.sp` | cdac leakage at 70 C, 0.9 nA in power-down | 7.7 s |
 | `benches/sar_logic_tb.sp` | one conversion per told code with a stand-in comparator, codes 0 and 63 calibrating, an unresolved slot, a held reset through power-down: bit cycle 1.25 ns, slot 4.01 ns, margin 24.6 ns with the stand-in, power-down leakage 4.5 nA at 70 C | 105 to 148 s |
-| `benches/sar_logic_vcmt.sp` | C_cal reaches 95 % of vcmt 730 ns after a wake at tt, and the held reset's replica fires at 817 ns (890 and 970 ns at ss_cold, 581 and 654 ns at ff_hot) | 1 s |
+| `benches/sar_logic_vcmt.sp` | C_cal reaches 95 % of vcmt 730 ns after a wake at tt, and the held reset's replica fires at 817 ns (890 and 970 ns at ss_cold, 581 and 654 ns at ff_hot), make block on commit ddc8749 | 1 s |
 | `benches/review_core_timing.sp` | slot pulses of sar_logic in the whole core, copied into `benches/slot_timing.spice` | 35 to 45 s |
 | `benches/review_pd_phases.sp` | `make review-pd-phases`: pd released at six phases of clk on the whole slice, see `doc/design_review.rst` | 88 min a deck, two decks |
 | `benches/comparator_speed.sp` | decision time, fire delay and settled fraction with the real cdac and sar_logic as loads, see Results | 43 to 75 s |
 | `benches/comparator_speed_drawn.sp` | the same on the extracted comparator | 43 to 69 s |
-| `benches/comparator_cal.sp` | correction range 60.5 mV, step 0.31 mV near zero and 0.20 mV away from zero at 25 mV (comparator input), also at an aux common mode down to 0 V | 3.5 to 27 s |
+| `benches/comparator_cal.sp` | correction range 60.5 mV, step 0.31 mV near zero and 0.20 mV away from zero at 25 mV (comparator input), also at an aux common mode down to 0 V, make cal-sweep on commit ddc8749 | 3.5 to 27 s |
 | `benches/comparator_leak.sp` | 11 nA in power-down at 70 C, C_cal droop of 36 uV differential in 100 us | 0.5 s |
