@@ -61,6 +61,13 @@ proc block::deck {bench_text header} {
     return [join [concat [list $title $header] $kept] "\n"]
 }
 
+# ngspice settings of a run folder
+proc block::spiceinit {folder root} {
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nsetcs sourcepath = ( \$sourcepath '$root' )"
+    close $handle
+}
+
 proc block::run {root bench corner pdk_root} {
     set source [file join $root benches $bench.sp]
     if {![file readable $source]} { error "no bench $source" }
@@ -72,9 +79,7 @@ proc block::run {root bench corner pdk_root} {
     set handle [open [file join $folder run.sp] w]
     puts $handle [deck $text [header $pdk_root $corner]]
     close $handle
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nsetcs sourcepath = ( \$sourcepath '$root' )"
-    close $handle
+    spiceinit $folder $root
     cd $folder
     set status [catch {exec ngspice -b run.sp >& run.log} message]
     puts [file join $folder run.log]

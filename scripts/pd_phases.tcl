@@ -194,9 +194,7 @@ proc pd_phases::run {root corner pdk_root} {
         set handle [open [file join $folder run.sp] w]
         puts $handle [deck $root $part $header]
         close $handle
-        set handle [open [file join $folder .spiceinit] w]
-        puts $handle "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nsetcs sourcepath = ( \$sourcepath '$root' )"
-        close $handle
+        block::spiceinit $folder $root
         lappend channels [open "|sh -c {cd '$folder' && exec ngspice -b run.sp > run.log 2>&1}" r]
     }
     set status 0
