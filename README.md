@@ -168,19 +168,19 @@ is judged only by signoff's last line, and only `SIGNOFF PASS` is signed off.
 ## Benches
 
 Sign-off benches, run by `signoff` at every corner that a row asks for. The
-CPU column is the time of each run in `signoff run signoff/vicwakesar.toml -j
-8` on commit 40ae5fe (8 runs side by side on 8 cores, each holding one core),
-read from the start and end of each run's files.
+CPU column is the time of each run in the CI run of commit 0960994 (a fresh
+clone, `bash .ci/run` with an empty HOME, 8 runs side by side on 8 cores, each
+holding one core), read from the start and end of each run's files.
 
 | Bench | Deck and measurement | What it does | CPU a run |
 |---|---|---|---|
-| convert | `benches/convert.sp`, `scripts/convert.tcl` | twelve conversions of the whole slice at {fs}: inputs 1/16 LSB and 1.5 LSB inside full scale and 0.4 mV above transitions at several bits; code error, margin and power | 7.5 to 8.6 min, 6.2 min at 30 MS/s |
-| wakeup | `benches/wakeup.sp`, `scripts/wakeup.tcl` | reset, a slow ramp through the 128 calibration cycles, 1 us power-down, wake; missing codes and both ready counts | 39 min |
-| standby | `benches/standby.sp`, `scripts/standby.tcl`, `scripts/standby_nodes.tcl` | three conversions, then 155 us of power-down at 70 C, the clock running through its first 5 us and last 10 us; largest 1 us average of the supply current, and the sar_logic gate nodes between 0.3 and 1.5 V at its end | 7.1 min |
-| offset | `benches/offset.sp`, `benches/slot_timing.spice`, `scripts/trip.tcl` | comparator and loop behind a stand-in of the cdac's own devices, with the slot pulses of the core at the corner; cold start from both C_cal plates at 0 V with the reset held through power-down; trip points at the ADC input with the loop frozen before calibration, after 128 cycles, and 16 and 32 cycles after a 100 us power-down | 54 to 90 s a sample, 72 s on average (95 min for all 80) |
-| trip | `benches/trip.sp`, `scripts/nominal_trip.tcl` | comparator behind the real cdac, loaded by the real sar_logic; MSB decisions on a slow ramp, the nominal trip point | 0.8 to 0.9 min |
-| overload | `benches/overload.sp`, `scripts/overload.tcl` | as offset, without mismatch: 100 conversions at twice full scale, then the trip point; a walk of C_cal through the shorted decision's turnover with +1 and -1 LSB residues ahead of the short, referred to the ADC input by two ramps | 2.2 to 2.7 min |
-| loop | `benches/loop.sp`, `scripts/loop.tcl` | two whole cores (cdac, comparator, sar_logic) with C_cal set 10 mV off either way, six conversions each; conversions that stepped toward balance and the mean step | 4.0 to 7.4 min |
+| convert | `benches/convert.sp`, `scripts/convert.tcl` | twelve conversions of the whole slice at {fs}: inputs 1/16 LSB and 1.5 LSB inside full scale and 0.4 mV above transitions at several bits; code error, margin and power | 7.4 to 8.3 min, 5.4 min at 30 MS/s |
+| wakeup | `benches/wakeup.sp`, `scripts/wakeup.tcl` | reset, a slow ramp through the 128 calibration cycles, 1 us power-down, wake; missing codes and both ready counts | 33 min |
+| standby | `benches/standby.sp`, `scripts/standby.tcl`, `scripts/standby_nodes.tcl` | three conversions, then 155 us of power-down at 70 C, the clock running through its first 5 us and last 10 us; largest 1 us average of the supply current, and the sar_logic gate nodes between 0.3 and 1.5 V at its end | 6.8 min |
+| offset | `benches/offset.sp`, `benches/slot_timing.spice`, `scripts/trip.tcl` | comparator and loop behind a stand-in of the cdac's own devices, with the slot pulses of the core at the corner; cold start from both C_cal plates at 0 V with the reset held through power-down; trip points at the ADC input with the loop frozen before calibration, after 128 cycles, and 16 and 32 cycles after a 100 us power-down | 51 to 79 s a sample, 67 s on average (89 min for all 80) |
+| trip | `benches/trip.sp`, `scripts/nominal_trip.tcl` | comparator behind the real cdac, loaded by the real sar_logic; MSB decisions on a slow ramp, the nominal trip point | 0.5 to 0.6 min |
+| overload | `benches/overload.sp`, `scripts/overload.tcl` | as offset, without mismatch: 100 conversions at twice full scale, then the trip point; a walk of C_cal through the shorted decision's turnover with +1 and -1 LSB residues ahead of the short, referred to the ADC input by two ramps | 2.4 to 2.9 min |
+| loop | `benches/loop.sp`, `scripts/loop.tcl` | two whole cores (cdac, comparator, sar_logic) with C_cal set 10 mV off either way, six conversions each; conversions that stepped toward balance and the mean step | 3.4 to 6.9 min |
 
 The whole slice costs about 25 s of CPU a conversion at tt with the sequencer
 as kit-cell transistors, and about 14 s with the sequencer in d_cosim, where
@@ -198,15 +198,13 @@ operating point at ss_cold (convert) and ss_hot (loop). Every deck keeps the
 default reltol. The standby record holds the clock low through 140 us of its
 power-down.
 
-That run took about 215 CPU-minutes of simulation before its fault run, and
-about 50 minutes of wall time. The CI run of commit 5520a1c (a fresh clone,
-`bash .ci/run` with an empty HOME, 8 cores) gave the same rows and verdicts
-(SIGNOFF OPEN for both configurations, faults PASS, 127 tcltest cases
-passed) in 45 minutes of wall time and about 201 CPU-minutes in the slice's
-simulations before its fault run. This is over the plan's budget of 180
-CPU-minutes, mostly because the offset deck costs 72 s a sample against 25:
-the trtol of 1 that balanced StrongARM decisions need sets about 270 time
-points a cycle. See `signoff/pending`.
+The CI run of commit 0960994 took 41 minutes of wall time, about
+197 CPU-minutes in the slice's simulations and 6 more in its fault run, and
+gave the same rows and verdicts as the signoff run of 40ae5fe (SIGNOFF OPEN
+for both configurations, faults PASS, 127 tcltest cases passed). This is over
+the plan's budget of 180 CPU-minutes, mostly because the offset deck costs
+67 s a sample against 25: the trtol of 1 that balanced StrongARM decisions
+need sets about 270 time points a cycle. See `signoff/pending`.
 
 Block benches, run by hand while designing (schematic, tt unless named; `make block` runs them at any corner):
 
