@@ -9,8 +9,8 @@ file mkdir $build/cells
 set rbias_length 105
 set rdiv_length 48
 set rdeg_length 40
-set rload_length 30
-set rrep_length 30
+set rload_length 17
+set rrep_length 17
 
 # Generated device cells are written under build/ so that their shapes can be read back.
 cellname rename (UNNAMED) comparator
@@ -369,7 +369,7 @@ proc res {inst generator w l nx a b mirror x xside} {
 # Snake segment that extracts to the given length: Magic counts the bends of the kit's snake
 # against the segments, by an amount fitted from its extraction for each width and count.
 proc segment {length width nx} {
-    set bends [dict create 0.35,4 3.77 0.35,8 2.55 0.69,2 -1.225]
+    set bends [dict create 0.35,4 3.77 0.35,8 2.55 0.69,2 -1.15]
     return [grid [expr {($length + [dict get $bends $width,$nx]) / $nx}]]
 }
 
@@ -523,7 +523,7 @@ pair {mos Meq1 $nfet 0.42 0.15 1 {ampp ampn} latchb vss} {mos Meq2 $nfet 0.42 0.
 pair {mos Mlatn1 $lvt 2 0.35 1 {xn ltail} ampp vdd} {mos Mlatn2 $lvt 2 0.35 1 {xn ltail} ampp vdd} \
     [expr {[next_offset p] + $apart}]
 pair {mos Mlatp1 $lvt 2 0.35 1 {xp ltail} ampn vdd} {mos Mlatp2 $lvt 2 0.35 1 {xp ltail} ampn vdd} 0 1
-pair {mos Mresetxp $nfet 0.84 0.15 1 {xp vss} lreset vss} {mos Mresetxn $nfet 0.84 0.15 1 {xn vss} lreset vss} \
+pair {mos Mresetxp $nfet 2 0.15 1 {xp vss} lreset vss} {mos Mresetxn $nfet 2 0.15 1 {xn vss} lreset vss} \
     [expr {[next_offset n] + $apart}]
 
 # lower row: input short on the axis, the loads beside it
@@ -560,13 +560,13 @@ set arm_top [levels arm $arm_y $arm_stack]
 row arm up [expr {$arm_top + 0.5}] arm
 rset rails {vss crown vdd crown}
 rset axis 0.0
-pair {mos Mcrossp $lvt 4 0.35 1 {decidep xp} deciden vdd} {mos Mcrossn $lvt 4 0.35 1 {deciden xn} decidep vdd}
-pair {mos Mkeepp $nlvt 3 0.15 1 {decidep vss} deciden vss} {mos Mkeepn $nlvt 3 0.15 1 {deciden vss} decidep vss}
-pair {mos Mresetop $nfet 0.84 0.15 1 {decidep vss} lreset vss} {mos Mreseton $nfet 0.84 0.15 1 {deciden vss} lreset vss}
-pair {mos Mbuf1pn $nfet 1.5 0.15 1 {bufferp vss} decidep vss} {mos Mbuf1nn $nfet 1.5 0.15 1 {buffern vss} deciden vss}
-pair {mos Mbuf1p $pfet 0.6 0.15 1 {bufferp vdd} decidep vdd} {mos Mbuf1n $pfet 0.6 0.15 1 {buffern vdd} deciden vdd}
-pair {mos Mbuf2pn $nfet 1 0.15 1 {outp vss} bufferp vss} {mos Mbuf2nn $nfet 1 0.15 1 {outn vss} buffern vss}
-pair {mos Mbuf2p $hvt 4 0.15 1 {outp vdd} bufferp vdd} {mos Mbuf2n $hvt 4 0.15 1 {outn vdd} buffern vdd}
+pair {mos Mcrossp $lvt 6 0.35 1 {decidep xp} deciden vdd} {mos Mcrossn $lvt 6 0.35 1 {deciden xn} decidep vdd}
+pair {mos Mkeepp $nlvt 4 0.15 1 {decidep vss} deciden vss} {mos Mkeepn $nlvt 4 0.15 1 {deciden vss} decidep vss}
+pair {mos Mresetop $nfet 2 0.15 1 {decidep vss} lreset vss} {mos Mreseton $nfet 2 0.15 1 {deciden vss} lreset vss}
+pair {mos Mbuf1pn $nfet 2.5 0.15 1 {bufferp vss} decidep vss} {mos Mbuf1nn $nfet 2.5 0.15 1 {buffern vss} deciden vss}
+pair {mos Mbuf1p $pfet 1.5 0.15 1 {bufferp vdd} decidep vdd} {mos Mbuf1n $pfet 1.5 0.15 1 {buffern vdd} deciden vdd}
+pair {mos Mbuf2pn $nfet 2 0.15 1 {outp vss} bufferp vss} {mos Mbuf2nn $nfet 2 0.15 1 {outn vss} buffern vss}
+pair {mos Mbuf2p $hvt 8 0.15 1 {outp vdd} bufferp vdd} {mos Mbuf2n $hvt 8 0.15 1 {outn vdd} buffern vdd}
 
 # supplies of the StrongARM row above it, so that its outputs' verticals stay short
 set cluster_top [levels crown [expr {[rget top] + 1.0}] {vss vdd}]
@@ -599,16 +599,16 @@ rset cursor [expr {$x + 2.5}]
 
 # latch timing: inverter and fire gate first, so that lreset and latchb leave the cluster
 # short; then the replica delay from its detector back to its head
-next {mos Minvp $pfet 2 0.15 1 {latchb vdd} latch vdd}
-next {mos Minvn $nfet 2 0.15 1 {latchb vss} latch vss}
-next {mos Mfirepa $pfet 2 0.15 1 {lreset vdd} latch vdd}
-next {mos Mfirena $nfet 4 0.15 1 {lreset firemid} latch vss}
-next {mos Mfirenb $nfet 4 0.15 1 {firemid vss} latchd vss}
-next {mos Mfirepb $pfet 1 0.15 1 {lreset vdd} latchd vdd}
+next {mos Minvp $pfet 4 0.15 1 {latchb vdd} latch vdd}
+next {mos Minvn $nfet 4 0.15 1 {latchb vss} latch vss}
+next {mos Mfirepa $pfet 8 0.15 1 {lreset vdd} latch vdd}
+next {mos Mfirena $nfet 8 0.15 1 {lreset firemid} latch vss}
+next {mos Mfirenb $nfet 8 0.15 1 {firemid vss} latchd vss}
+next {mos Mfirepb $pfet 2 0.15 1 {lreset vdd} latchd vdd}
 next {mos Msetn $nfet 1 0.15 1 {latchd vss} settled_n vss}
-next {mos Msetp $hvt 3 0.15 1 {latchd vdd} settled_n vdd}
-next {mos Mdetn $nfet 2 0.15 1 {settled_n vss} replica vss}
-next {mos Mdetp $pfet 2 0.15 1 {settled_n vdd} replica vdd}
+next {mos Msetp $hvt 6 0.15 1 {latchd vdd} settled_n vdd}
+next {mos Mdetn $nfet 4 0.15 1 {settled_n vss} replica vss}
+next {mos Mdetp $pfet 1.5 0.15 1 {settled_n vdd} replica vdd}
 next {mos Mrepnpd $nfet 0.42 0.15 1 {replica vss} pd vss}
 next {mos Mrepn $nfet 2 0.15 1 {replica vss} latchb vss}
 
@@ -635,8 +635,8 @@ proc mim {inst size net tie} {
     grow $cell
 }
 set rrep [next [list res Rrep sky130_fd_pr__res_high_po_0p69 0.69 [segment $rrep_length 0.69 2] 2 reptop replica] 1]
-mim Crep 4.6 replica $rrep
-next {mos Mrepp $pfet 4 0.15 1 {reptop delaymid} latchb vdd}
+mim Crep 5.3 replica $rrep
+next {mos Mrepp $pfet 8 0.15 1 {reptop delaymid} latchb vdd}
 next {mos Mdelaypd $pfet 2 0.15 1 {delaymid vdd} pd vdd}
 
 # offset loop, mirrored about the dump and lift switches
@@ -655,11 +655,11 @@ next {mos Mclearn $nfet 0.42 0.15 1 {caln vcmt} clr vss} 1
 
 # tail mirror, common centroid around the diode, with the auxiliary pair's degeneration
 space 2.0
-next {mos Mauxtailp $lvt 3.2 1 2 {auxsp vdda auxsp} pbias vdda}
-next {mos Mtail1 $lvt 4 1 4 {tail vdda tail vdda tail} pbias vdda}
+next {mos Mauxtailp $lvt 6.4 1 2 {auxsp vdda auxsp} pbias vdda}
+next {mos Mtail1 $lvt 8 1 4 {tail vdda tail vdda tail} pbias vdda}
 next {mos Mbias $lvt 4 1 2 {pbias vdda pbias} pbias vdda}
-next {mos Mtail2 $lvt 4 1 4 {tail vdda tail vdda tail} pbias vdda} 1
-next {mos Mauxtailn $lvt 3.2 1 2 {auxsn vdda auxsn} pbias vdda} 1
+next {mos Mtail2 $lvt 8 1 4 {tail vdda tail vdda tail} pbias vdda} 1
+next {mos Mauxtailn $lvt 6.4 1 2 {auxsn vdda auxsn} pbias vdda} 1
 next [list res Rdeg sky130_fd_pr__res_high_po_0p35 0.35 [segment $rdeg_length 0.35 4] 4 auxsn auxsp]
 
 # bias and calibration levels
@@ -674,28 +674,31 @@ next [list res Rdiv4 sky130_fd_pr__res_high_po_0p35 0.35 $rdiv 4 vss vcmt]
 set rest_right [rget right]
 
 # capacitors above the channel: C_s between the two C_cal, centred on the loop's switches,
-# the levels to their left. Each C_cal is two 26 um MIMs, because the generator stops at 30 um.
+# the levels to their left. Each C_cal is three 26 um MIMs, because the generator stops at 30 um.
 set loop_mid [expr {([dict get $dump x1] + [dict get $dump x2]) / 2.0}]
 proc cap_width {size} {
     return [expr {$size + 1.86}]
 }
 set cal_x [expr {$loop_mid - 3.0 - [cap_width 2] - [cap_width 26]}]
 set cal2_x [expr {$cal_x - 2.0 - [cap_width 26]}]
+set cal3_x [expr {$cal2_x - 2.0 - [cap_width 26]}]
 set caps [list \
-    Cvcmt 20 vcmt [expr {$cal2_x - 4.0 - [cap_width 10] - [cap_width 20]}] \
-    Cvcalh 10 vcalh [expr {$cal2_x - 2.0 - [cap_width 10]}] \
+    Cvcmt 20 vcmt [expr {$cal3_x - 4.0 - [cap_width 10] - [cap_width 20]}] \
+    Cvcalh 10 vcalh [expr {$cal3_x - 2.0 - [cap_width 10]}] \
+    Ccalp3 26 calp $cal3_x \
     Ccalp2 26 calp $cal2_x \
     Ccalp 26 calp $cal_x \
     Cstorep 2 storep [expr {$loop_mid - 1.0 - [cap_width 2]}] \
     Cstoren 2 storen [expr {$loop_mid + 1.0}] \
     Ccaln 26 caln [expr {$loop_mid + 3.0 + [cap_width 2]}] \
-    Ccaln2 26 caln [expr {$loop_mid + 5.0 + [cap_width 2] + [cap_width 26]}]]
+    Ccaln2 26 caln [expr {$loop_mid + 5.0 + [cap_width 2] + [cap_width 26]}] \
+    Ccaln3 26 caln [expr {$loop_mid + 7.0 + [cap_width 2] + 2 * [cap_width 26]}]]
 
 # The slow channel keeps each matched pair of the loop between shields, so that both halves
 # see the same neighbours.
-set rest_stack {replica settled_n latchd firemid reptop delaymid lreset gap latchb gap latch shield outp shield
+set rest_stack {shield storep storen shield replica settled_n latchd firemid reptop delaymid lreset gap latchb gap latch shield outp shield
     outn shield tail shield auxsp shield auxsn shield cal
-    shield calp caln shield storep storen shield}
+    shield calp caln shield}
 set rest_nets {}
 foreach t $taps {
     set net [lindex $t 1]
@@ -853,7 +856,7 @@ foreach pair {{ampn ampp} {xp xn} {decidep deciden} {bufferp buffern}} {
         }
     }
 }
-foreach pair {{outp outn} {calp caln} {storep storen} {auxsp auxsn}} {
+foreach pair {{outp outn} {calp caln} {auxsp auxsn}} {
     lassign $pair a b
     foreach channel {pre arm crown rest} {
         if {[dict exists $span $channel,$a] && [dict exists $span $channel,$b]} {
