@@ -47,11 +47,13 @@ ccaldone caldone 0 5f
 cclkg clkg 0 20f
 
 .control
-save clk_src half xcore.latch xcore.cal xcore.share
+save clk_src half xcore.latch xcore.cal xcore.share xcore.trk
 tran 20p 162n 0 100p
 
 * conversions 2 and 3 start at the clk falls near 72.5 ns and 122.5 ns
 foreach start 65n 115n
+  meas tran ttrk when v(xcore.trk)=v(half) fall=1 td=$start
+  meas tran tl1r when v(xcore.latch)=v(half) rise=1 td=$start
   meas tran tl6r when v(xcore.latch)=v(half) rise=6 td=$start
   meas tran tl6f when v(xcore.latch)=v(half) fall=6 td=$start
   meas tran tl7r when v(xcore.latch)=v(half) rise=7 td=$start
@@ -60,6 +62,7 @@ foreach start 65n 115n
   meas tran tcalf when v(xcore.cal)=v(half) fall=1 td=$start
   meas tran tshr when v(xcore.share)=v(half) rise=1 td=$start
   meas tran tshf when v(xcore.share)=v(half) fall=1 td=$start
+  let msb_wait_ns = (tl1r - ttrk)*1e9
   let bit_latch_ns = (tl6f - tl6r)*1e9
   let bit_to_cal_ns = (tcalr - tl6f)*1e9
   let cal_hold_ns = (tl7r - tcalr)*1e9
@@ -67,7 +70,7 @@ foreach start 65n 115n
   let cal_after_latch_ns = (tcalf - tl7f)*1e9
   let share_gap_ns = (tshr - tl7f)*1e9
   let share_ns = (tshf - tshr)*1e9
-  print bit_latch_ns bit_to_cal_ns cal_hold_ns decide_ns cal_after_latch_ns share_gap_ns share_ns
+  print msb_wait_ns bit_latch_ns bit_to_cal_ns cal_hold_ns decide_ns cal_after_latch_ns share_gap_ns share_ns
 end
 rusage totaltime
 .endc

@@ -4,8 +4,8 @@
 .include build/xschem/comparator.spice
 .include build/xschem/sar_logic.spice
 
-* one MSB decision every 6 ns on a slow input ramp: sample, midscale, latch
-.param period=6n first=-4m step=0.5m decisions=17
+* one MSB decision every 7 ns on a slow input ramp: sample, midscale, latch
+.param period=7n first=-4m step=0.5m decisions=17
 .param tstart=12n tsample={tstart+1.5n} tend={tstart+decisions*period}
 
 vvdd vdd 0 {vdd}
@@ -41,8 +41,12 @@ rb2 lsb b2 100
 rb1 lsb b1 100
 rb0 lsb b0 100
 
-* latch high for 3 ns from 1 ns after trk falls; clear C_cal to vcmt first
-vlatch latchs 0 pulse(0 {vdd} {tsample+1n} 0.1n 0.1n {3n-0.1n} {period})
+* latch high for 3 ns after the MSB wait of sar_logic at this corner, which
+* lets the DAC finish its move onto the references; clear C_cal to vcmt first
+.include benches/slot_timing.spice
+vlatch latchs 0 pulse(0 {vdd} {tsample+0.2n+msbwait} 0.1n 0.1n {3n-0.1n} {period})
+vwait wait 0 {msbwait}
+btemperature temperature 0 v = temper
 rlatch latchs latch 50
 vcal cals 0 0
 rcal cals cal 50
@@ -63,19 +67,26 @@ vpdl pdl 0 0
 xload vdd vss clk pdl rst_n outp outn tswl trkl b5l b4l b3l b2l b1l b0l latchl call sharel clrl
 + d5l d4l d3l d2l d1l d0l donel caldonel eocl clkgl sar_logic
 
-.save v(vin) v(outp) v(outn)
+.save v(vin) v(outp) v(outn) v(temperature) v(wait)
 .option trtol=1 klu
 .tran 20p {tend} 0 100p
 
 * ADC input at each sampling edge and both outputs at the end of each latch
 * pulse, for scripts/nominal_trip.tcl
 .control
+op
+if v(temperature) > 30
+  alterparam hot=1
+  reset
+end
+let wait = v(wait)
+set wait = $&wait
 run
 set src = $curplot
-let period = 6n
+let period = 7n
 let count = 17
 let sample = 12n + 1.5n + 0.05n
-let read = 12n + 1.5n + 4n - 0.1n
+let read = 12n + 1.5n + 0.2n + $wait + 3n - 0.1n
 let times = vector(count)*0
 let vins = vector(count)*0
 let outps = vector(count)*0
