@@ -24,7 +24,7 @@ cop outp 0 10f
 con outn 0 10f
 
 * the replica as sar_logic places it, with its power-down discharge
-xreplica pd ramp low vdd vss sar_logic_rcdelay rl=1080 cw=30
+xreplica pd ramp low vdd vss sar_logic_rcdelay rl=1150 cw=30
 xempty ramp pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cramp ramp 0 0.9f
 clow low 0 2.5f

@@ -674,25 +674,26 @@ next [list res Rdiv4 sky130_fd_pr__res_high_po_0p35 0.35 $rdiv 4 vss vcmt]
 set rest_right [rget right]
 
 # capacitors above the channel: C_s between the two C_cal, centred on the loop's switches,
-# the levels to their left. Each C_cal is three 26 um MIMs, because the generator stops at 30 um.
+# the levels to their left. Each C_cal is three 27 um MIMs, because the generator stops at 30 um.
 set loop_mid [expr {([dict get $dump x1] + [dict get $dump x2]) / 2.0}]
 proc cap_width {size} {
     return [expr {$size + 1.86}]
 }
-set cal_x [expr {$loop_mid - 3.0 - [cap_width 2] - [cap_width 26]}]
-set cal2_x [expr {$cal_x - 2.0 - [cap_width 26]}]
-set cal3_x [expr {$cal2_x - 2.0 - [cap_width 26]}]
+set cal_size 27
+set cal_x [expr {$loop_mid - 3.0 - [cap_width 2] - [cap_width $cal_size]}]
+set cal2_x [expr {$cal_x - 2.0 - [cap_width $cal_size]}]
+set cal3_x [expr {$cal2_x - 2.0 - [cap_width $cal_size]}]
 set caps [list \
     Cvcmt 20 vcmt [expr {$cal3_x - 4.0 - [cap_width 10] - [cap_width 20]}] \
     Cvcalh 10 vcalh [expr {$cal3_x - 2.0 - [cap_width 10]}] \
-    Ccalp3 26 calp $cal3_x \
-    Ccalp2 26 calp $cal2_x \
-    Ccalp 26 calp $cal_x \
+    Ccalp3 $cal_size calp $cal3_x \
+    Ccalp2 $cal_size calp $cal2_x \
+    Ccalp $cal_size calp $cal_x \
     Cstorep 2 storep [expr {$loop_mid - 1.0 - [cap_width 2]}] \
     Cstoren 2 storen [expr {$loop_mid + 1.0}] \
-    Ccaln 26 caln [expr {$loop_mid + 3.0 + [cap_width 2]}] \
-    Ccaln2 26 caln [expr {$loop_mid + 5.0 + [cap_width 2] + [cap_width 26]}] \
-    Ccaln3 26 caln [expr {$loop_mid + 7.0 + [cap_width 2] + 2 * [cap_width 26]}]]
+    Ccaln $cal_size caln [expr {$loop_mid + 3.0 + [cap_width 2]}] \
+    Ccaln2 $cal_size caln [expr {$loop_mid + 5.0 + [cap_width 2] + [cap_width $cal_size]}] \
+    Ccaln3 $cal_size caln [expr {$loop_mid + 7.0 + [cap_width 2] + 2 * [cap_width $cal_size]}]]
 
 # The slow channel keeps each matched pair of the loop between shields, so that both halves
 # see the same neighbours.
