@@ -249,18 +249,33 @@ says plainly that none does yet; open cases are also rows of
 Found in the drawings
 ---------------------
 
-Both drawings of the comparator showed that the schematic's estimated wire
-loads are far too small for its fast nets. The cluster drawing carries 35 fF
-on each preamplifier output, 13.8 fF on each StrongARM output, 44 fF on outp
-and outn and about 35 fF on the replica chain, against 1 to 2 fF in the
-schematic, and lreset, latchb, latchd and settled_n had no estimate at all
-(39, 31, 6.7 and 6.3 fF drawn). The schematic's margins at ss_cold and ss_hot
-(convert) are therefore optimistic: with either drawing extracted, no
-conversion ends at the slow corners. This is open, severity high, because it
-blocks the extracted comparator from the slice and the rate row at the slow
-corners on any drawn comparator. The fix is to size the fire gate, the
-replica detector and the output buffers for drawn loads, and to estimate the
-comparator's wire loads from the drawing, before a third drawing.
+The first two drawings showed that the schematic's estimated wire loads were
+far too small for the comparator's fast nets: the cluster drawing carried
+35 fF on each preamplifier output, 13.8 fF on each StrongARM output, 44 fF on
+outp and outn, and 39, 31, 6.7 and 6.3 fF on lreset, latchb, latchd and
+settled_n, which had no estimate at all. With either drawing extracted no
+conversion ended at ss_cold or ss_hot. Severity high, because it kept the
+extracted comparator out of the slice.
+
+The comparator was then sized for those loads (commit 95de62c, see
+``doc/failures.rst``): twice the preamplifier current into 8 kohm loads for a
+time constant near 0.37 ns, resets of 2 um, a fire gate of 8 um, a latchb
+inverter of 4 um, buffers of 1.5/2.5 and 8/2 um, and a replica retuned so
+that the latch fires after 90 % at every corner. The schematic now carries
+the third drawing's extracted loads on every net above 5 fF, and the slice
+simulates the extracted comparator (``signoff/vicwakesar.toml``). Two faults
+followed from the slower preamplifier and were fixed in sar_logic: the MSB
+latched while the DAC was still moving onto the references (trip 2.75 mV at
+ss_cold), and cal rose too slowly to start the short ahead of the slot
+latch.
+
+Still open: with the extracted comparator the slice leaves 2.65 ns of margin
+at ss_cold and 3.75 ns at ss_hot (convert), against 5 ns. The replica fires
+0.05 ns after the preamplifier reaches 90 % at tt but 0.54 ns after it at
+ss_cold, and that spread costs about 3 ns a conversion at the slow corners.
+The extracted trip point is 3.75 mV at ff_hot, where the preamplifier gain
+is lowest (1.85 extracted), against 0.25 mV on the schematic, so a wiring
+asymmetry of the drawing sets it. Both stay in ``signoff/pending``.
 
 Cases run outside CI
 --------------------
@@ -270,7 +285,9 @@ figure below is schematic. The review decks and the V_cal sweep were run on
 2026-12-20 with ``make review`` and ``make cal-sweep`` on the cells of commit
 ddc8749 (C_cal of two 26 um MIMs a side), and the pd phases with ``make
 review-pd-phases`` on commit 695e760 (C_cal of 26 um, before the step was
-lowered).
+lowered). None of them has been run again on the comparator sized for its
+drawn loads (commit 95de62c and later), so their figures describe the older
+cells.
 
 .. list-table::
    :header-rows: 1
@@ -363,3 +380,18 @@ sar_logic's on 7f34718 and, for its calibration window, e7219f6.
        a step of 0.3 mV away from zero and stopped, so its range and step were
        not printed (gain 0.0906 near zero, 0.81 of it at 0 V). Nothing else
        failed.
+   * - Comparator sized for its drawn loads, with C_cal of three 26 um MIMs a
+       side and the vcmt replica of 1080 um, ``comparator_speed``,
+       ``comparator_cal`` and ``sar_logic_vcmt``, rerun on commit 03bc076
+     - The latch fires 0.05 (ss_cold_hv) to 0.30 ns (ss_rc_low) after the
+       preamplifier reaches 90 %, 1 mV is decided in 1.52 to 2.18 ns, the
+       StrongARM keeps 11.6 to 13.8 mV after a 0.5 ns reset, and a 310 mV
+       residue falls under 1.8 mV in 0.27 to 0.37 ns. The vcmt replica fires
+       after C_cal has reached 95 %: 1441 against 1235 ns (ss_cold_hv), 1030
+       against 892 ns (ff_hot_lv), 970 against 865 ns (ss_rc_low) and 1662
+       against 1312 ns (ff_rc_high). Reach at the end of the sweep 34.4 to
+       44.6 mV, step near zero 0.31 to 0.33 mV and 0.18 mV away from zero at
+       25 mV (comparator input). At an aux common mode of 0 V the reach is
+       24.2 mV at ff_rc_high. At ss_cold_hv the sweep again found no point
+       with a step of 0.3 mV away from zero, so its range line was not
+       printed. Nothing else failed.

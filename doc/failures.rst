@@ -645,3 +645,74 @@ whole. A longer short ahead of the slot decision at ff_hot (1.2 ns against
 0.39 ns, tried in the offset deck on two samples of the one-36-um C_cal
 draw) left them at 3.75 and 2.75 mV, so the short's settling is not the
 cause. The cause is not isolated, and both rows stay open.
+
+Comparator too slow for its drawn loads
+---------------------------------------
+
+With the schematic's wire loads replaced by the cluster drawing's extracted
+ones (35 fF on each preamplifier output, 15 fF on each StrongARM node, 44 fF
+on lreset, 48 fF on outp and outn), the schematic reproduced the extracted
+comparator to within 0.1 ns (1 mV decided in 2.85 ns at ss_cold against 2.75
+ns extracted, ``make block BENCH=comparator_speed``). Three things went wrong
+at once. The preamplifier time constant rose from 0.19 to 0.61 ns, so the
+replica fired before 90 % at tt. The 0.84 um resets left about 1 V on the
+StrongARM nodes after a 0.5 ns reset at ss_cold, so the next decision kept
+the last one and no conversion ended. The 0.6 um first buffer stage lifted
+the 8 um second stage so slowly that the outputs needed 1.03 ns to reset.
+We doubled the preamplifier current and cut its loads to 8 kohm (0.37 ns),
+widened the resets, fire gate, latchb inverter and buffers, and retuned the
+replica. The schematic now carries the third drawing's extracted loads, net
+by net.
+
+MSB decided during the DAC's move onto the references
+------------------------------------------------------
+
+With the slower preamplifier the trip deck read 2.75 mV at ss_cold on the
+schematic, against 0.25 mV with the wire loads of the preamplifier outputs
+taken out. The top plates reached their final value 1.1 ns after trk fell,
+because of the cdac's break-before-make, while the MSB latch rose 0.95 ns
+after it. The preamplifier saw a 130 mV swing after the equalizer had opened
+and had not recovered when the latch fired. The MSB wait in sar_logic now
+charges 9 um2 instead of 1.4 um2 (0.5 ns longer at ss_cold), and the trip
+deck takes the measured wait of each corner. The trip point is 0.25 mV at all
+four corners on the schematic.
+
+Short started too late for the slot decision
+--------------------------------------------
+
+With 48 fF of drawn wiring on cal, the NOR that drives it (two 1.26 um PMOS in
+series) raised cal over 1 ns, so the slot latch rose only 0.04 ns after cal
+crossed half supply (``make block BENCH=review_core_timing``). Its PMOS is now
+5.04 um, and the slot latch follows cal by 0.59 ns at tt and 0.93 ns at
+ss_cold.
+
+Loop step too large with the drawn store nodes
+----------------------------------------------
+
+The drawn store nodes carry 12.5 to 13.2 fF of wiring beside the 9.2 fF C_s,
+and the extracted slice stepped 0.84 mV at tt (loop). Without the C_s MIMs
+the step fell to about 0.15 mV, too small even with an auxiliary pair three
+times as wide, because its degeneration sets the V_cal gain. C_cal is now
+three 26 um MIMs a side, and the extracted step is 0.56 mV at tt. The vcmt
+replica in sar_logic grew with it to 1080 um.
+
+Snake resistor length off after resizing
+----------------------------------------
+
+The kit's snake resistor extracted 16.77 um for the 17 um loads, because the
+bend correction had been fitted at 30 um. It was fitted again at 17 um.
+
+Rate at the slow corners with the extracted comparator
+------------------------------------------------------
+
+With the comparator sized for its drawn loads, the extracted slice still
+misses the rate row at ss_cold (2.65 ns of margin against 5 ns, ``signoff sim
+signoff/vicwakesar.toml convert --corner ss_cold`` on commit 03bc076). A bit
+cycle takes about 4.1 ns there against 3.45 ns on the old schematic. Most of
+the difference is the fire delay, since the replica reaches its threshold
+0.55 ns after the preamplifier has reached 90 % at ss_cold but only 0.05 ns
+after it at tt. Replacing the MIM of the replica with a fixed capacitance or
+widening its detector changed that spread by less than 0.05 ns, so the
+tracking error is not in the capacitor. The rest is the heavier StrongARM and
+output nodes (about 0.3 ns a bit) and the longer MSB wait (0.5 ns a
+conversion).

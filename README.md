@@ -76,33 +76,40 @@ longer do, so the slow corners now run at 1.62 V and ff_hot at 1.98 V.
 
 The comparator's block bench `benches/comparator_speed.sp` loads the
 comparator with the real cdac and an idle sar_logic. Fire is the moment the
-StrongARM tail starts to conduct, measured from the equalizer opening, and the
-settled fraction is the preamplifier output at fire over its final value
-(schematic with estimated wire loads, `make block BENCH=comparator_speed`):
+StrongARM tail starts to conduct, measured from the equalizer opening, and
+"after 90 %" is how long after the preamplifier output has reached 90 % of
+its final value the latch fires. The schematic carries the wire loads of the
+third drawing's extraction (`make block BENCH=comparator_speed`, commit
+03bc076):
 
-| Corner | Decision, 1 mV | Decision, 10 mV | Fire delay | Preamplifier tau | Settled at fire | Supply current |
-|---|---|---|---|---|---|---|
-| tt | 1.25 ns | 1.20 ns | 0.84 ns | 0.19 ns | 0.997 | 78.6 uA |
-| ss_cold | 1.85 ns | 1.77 ns | 1.23 ns | 0.22 ns | 1.01 | 53.9 uA |
-| ss_hot | 1.83 ns | 1.75 ns | 1.21 ns | 0.23 ns | 1.01 | 59.2 uA |
-| ff_hot | 0.97 ns | 0.92 ns | 0.61 ns | 0.12 ns | 1.02 | 109 uA |
+| Corner | Decision, 1 mV | Decision, 10 mV | Fire delay | Preamplifier tau | Fire after 90 % | Preamplifier gain | Supply current |
+|---|---|---|---|---|---|---|---|
+| tt | 1.69 ns | 1.60 ns | 0.89 ns | 0.38 ns | 0.05 ns | 3.00 | 133 uA |
+| ss_cold | 2.53 ns | 2.38 ns | 1.37 ns | 0.40 ns | 0.54 ns | 2.90 | 89 uA |
+| ss_hot | 2.47 ns | 2.32 ns | 1.30 ns | 0.40 ns | 0.50 ns | 2.73 | 99 uA |
+| ff_hot | 1.30 ns | 1.21 ns | 0.64 ns | 0.24 ns | 0.11 ns | 1.96 | 186 uA |
 
-The drawn comparator (`layout/comparator.tcl`, 332.9 x 143.5 um, picture in
+The same bench on the extracted comparator (`benches/comparator_speed_drawn.sp`,
+`make extracted`, commit 03bc076) gives a fire delay of 0.87, 1.33, 1.27 and
+0.61 ns, firing 0.16, 0.58, 0.55 and 0.21 ns after 90 %, a preamplifier gain
+of 2.75, 2.58, 2.46 and 1.85, and a decision of 1 mV in 1.59, 2.40, 2.34 and
+1.19 ns (tt, ss_cold, ss_hot, ff_hot). Except at ss_cold the extracted
+comparator decides -1 mV the wrong way, because its own offset exceeds the
+0.65 mV that reaches its inputs.
+
+The drawn comparator (`layout/comparator.tcl`, 340.0 x 141.9 um, picture in
 `doc/comparator_layout.png`) places the preamplifier in two rows facing their
 own channel, with the input and auxiliary pairs as cross-quads, the StrongARM
 and its buffers on a second channel above, and the slow parts in a row to the
 right with C_cal and C_s centred over the loop's switches. It passes DRC in
 Magic and KLayout and matches the schematic in LVS, less the estimated wire
 loads that the drawing replaces. The p and n halves of every fast pair match
-within about 1 %, but the wiring is still far heavier than the schematic
-assumes: 35 fF on each preamplifier output, 13.8 fF on each StrongARM output
-and 44 fF on outp and outn, against 1 to 2 fF estimated. The extracted
-comparator therefore decides 1 mV in 1.85 ns at tt and 2.75 ns at ss_cold
-(`benches/comparator_speed_drawn.sp`, extracted layout of commit 1a37f2c).
-In the slice it gave a margin of 10.77 ns at tt and 17.20 ns at ff_hot, and at
-ss_cold and ss_hot no conversion ended (convert, same layout). The slice keeps
-the comparator's schematic until the comparator is sized for drawn loads, see
-`doc/design_review.rst`.
+within about 1 %. Its extracted loads (35 fF on each preamplifier output,
+15 fF on each StrongARM node, 48 fF on outp and outn, 44 fF on lreset) are
+the schematic's wire estimates. The slice simulates this extraction. It is
+still too slow for the slow corners (2.65 ns of margin at ss_cold, see
+Results), because the replica that times the fire tracks the preamplifier
+well at tt and ff_hot but fires about 0.5 ns late at ss.
 
 ![drawn comparator](doc/comparator_layout.png)
 
