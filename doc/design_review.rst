@@ -394,4 +394,7 @@ sar_logic's on 7f34718 and, for its calibration window, e7219f6.
        25 mV (comparator input). At an aux common mode of 0 V the reach is
        24.2 mV at ff_rc_high. At ss_cold_hv the sweep again found no point
        with a step of 0.3 mV away from zero, so its range line was not
-       printed. Nothing else failed.
+       printed. Nothing else failed. With C_cal of 27 um MIMs and the
+       replica at 1150 um (commit 327109f) the replica fires at 1033 against
+       918 ns (ss_rc_low) and 1770 against 1359 ns (ff_rc_high), and at
+       1045 against 939 ns at ff_hot.

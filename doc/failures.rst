@@ -692,9 +692,11 @@ Loop step too large with the drawn store nodes
 The drawn store nodes carry 12.5 to 13.2 fF of wiring beside the 9.2 fF C_s,
 and the extracted slice stepped 0.84 mV at tt (loop). Without the C_s MIMs
 the step fell to about 0.15 mV, too small even with an auxiliary pair three
-times as wide, because its degeneration sets the V_cal gain. C_cal is now
-three 26 um MIMs a side, and the extracted step is 0.56 mV at tt. The vcmt
-replica in sar_logic grew with it to 1080 um.
+times as wide, because its degeneration sets the V_cal gain. With C_cal of
+three 26 um MIMs a side the extracted step was 0.56 mV at tt but 0.712 mV at
+ff_hot (signoff run of commit 03bc076), so C_cal is now three 27 um MIMs a
+side, 0.662 mV at ff_hot (``signoff sim``, loop). The vcmt replica in
+sar_logic grew with it to 1150 um.
 
 Snake resistor length off after resizing
 ----------------------------------------
