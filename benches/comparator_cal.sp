@@ -25,10 +25,11 @@ bcaln calnforce cm v = -v(d)/2
 rcalp calpforce xdut.calp 1meg
 rcaln calnforce xdut.caln 1meg
 
-* one calibration slot and one share, to measure the share ratio
-vcal cals 0 pwl(0 0 5n 0 5.1n {vdd} 9.5n {vdd} 9.6n 0)
-vlatch latchs 0 pwl(0 0 7n 0 7.1n {vdd} 9.5n {vdd} 9.6n 0)
-vshare shares 0 pwl(0 0 10n 0 10.1n {vdd} 10.5n {vdd} 10.6n 0)
+* one calibration slot and one share, to measure the share ratio; the slot is
+* as long as sar_logic's at ss_cold, where the lift to vcalh is slowest
+vcal cals 0 pwl(0 0 5n 0 5.1n {vdd} 10.5n {vdd} 10.6n 0)
+vlatch latchs 0 pwl(0 0 7n 0 7.1n {vdd} 10.5n {vdd} 10.6n 0)
+vshare shares 0 pwl(0 0 11n 0 11.1n {vdd} 11.5n {vdd} 11.6n 0)
 rcal cals cal 50
 rlatch latchs latch 50
 rshare shares share 50
@@ -42,7 +43,7 @@ cop outp 0 10f
 con outn 0 10f
 
 .option trtol=1
-.tran 10p 13n 0 50p
+.tran 10p 14n 0 50p
 
 .control
 op
@@ -55,12 +56,12 @@ set range_mv = $&range_mv
 
 * share ratio C_s/(C_s + C_cal), from the change of each C_cal node
 run
-meas tran calp_before find v(xdut.calp) at=9.9n
-meas tran caln_before find v(xdut.caln) at=9.9n
-meas tran storep_before find v(xdut.storep) at=9.9n
-meas tran storen_before find v(xdut.storen) at=9.9n
-meas tran calp_after find v(xdut.calp) at=12n
-meas tran caln_after find v(xdut.caln) at=12n
+meas tran calp_before find v(xdut.calp) at=10.9n
+meas tran caln_before find v(xdut.caln) at=10.9n
+meas tran storep_before find v(xdut.storep) at=10.9n
+meas tran storen_before find v(xdut.storen) at=10.9n
+meas tran calp_after find v(xdut.calp) at=13n
+meas tran caln_after find v(xdut.caln) at=13n
 let alpha_p = (calp_after - calp_before)/(storep_before - calp_before)
 let alpha_n = (caln_after - caln_before)/(storen_before - caln_before)
 let alpha = (alpha_p + alpha_n)/2
@@ -88,7 +89,8 @@ meas dc d_usable when away=0.3m cross=last
 meas dc x_usable find x at=d_usable
 let reach_mv = -1e3*x_end
 let usable_mv = -1e3*x_usable
-print range_mv reach_mv usable_mv k_cal alpha step_zero_mv step_25_away_mv step_25_toward_mv
+print range_mv reach_mv k_cal alpha step_zero_mv step_25_away_mv step_25_toward_mv
+print usable_mv
 set k_nominal = $&k_cal
 
 * aux common mode from vcmt down to 0 V, the state after a clear in power-down:

@@ -281,13 +281,12 @@ Cases run outside CI
 --------------------
 
 These cases are make targets, run by hand once and not part of CI. Every
-figure below is schematic. The review decks and the V_cal sweep were run on
-2026-12-20 with ``make review`` and ``make cal-sweep`` on the cells of commit
-ddc8749 (C_cal of two 26 um MIMs a side), and the pd phases with ``make
+figure below is schematic. The review decks were run on 2026-12-20 with
+``make review`` on the cells of commit ddc8749 (C_cal of two 26 um MIMs a
+side), and the pd phases with ``make
 review-pd-phases`` on commit 695e760 (C_cal of 26 um, before the step was
-lowered). None of them has been run again on the comparator sized for its
-drawn loads (commit 95de62c and later), so their figures describe the older
-cells.
+lowered). Neither has been run again on the comparator sized for its drawn
+loads (commit 95de62c and later), so their figures describe the older cells.
 
 .. list-table::
    :header-rows: 1
@@ -309,13 +308,16 @@ cells.
    * - V_cal sweep, correction range and local step at every corner, down to
        an aux common mode of 0 V
      - ``make cal-sweep``
-     - Range 48.3 mV at ss_cold and 59.3 to 77.2 mV elsewhere, reach at the
-       end of the sweep 46.9 to 51.3 mV (33.4 mV at ff_hot with the aux common
-       mode at 0 V). Step near zero 0.31 to 0.33 mV at the comparator input
-       (about 0.42 to 0.44 mV at the ADC input). At 25 mV the step away from
-       zero is 0.20 to 0.21 mV at the comparator input (about 0.27 mV at the
-       ADC input), below the plan's 0.3 mV, while the step toward zero, which
-       sets the convergence from 25 mV, is 0.40 to 0.42 mV.
+     - Rerun on commit 4234b99 (comparator sized for its drawn loads, C_cal
+       of three 27 um MIMs a side), with the slot and share of the bench
+       lengthened to sar_logic's at ss_cold, where the 1.1 ns of the old
+       bench left the store lifted only to caln. Range 52.5 mV at ss_cold and
+       66.3 to 96.4 mV elsewhere, reach at the end of the sweep 38.8 to
+       42.3 mV (28.1 mV at ff_hot with the aux common mode at 0 V). Step near
+       zero 0.26 to 0.33 mV at the comparator input. At 25 mV the step away
+       from zero is 0.13 to 0.20 mV, below the plan's 0.3 mV, while the step
+       toward zero is 0.35 to 0.45 mV. At ss_cold and ss_hot the lift reaches
+       0.68 V of vcalh's 0.79 V within the slot.
    * - pd released in each phase of the clock on transistors
      - ``make review-pd-phases``
      - The whole slice (schematic cells, sequencer in d_cosim) releases pd
