@@ -11,7 +11,7 @@
 * ss_cold        0.0941   0.795
 * ss_hot         0.0941   0.776
 * ff_hot         0.0827   0.631
-* The control section sets hot from the simulated temperature, which tells
+* The control section sets hot from the corner's .temp card, which tells
 * ss_cold from ss_hot, since both run at 1.62 V.
 .param hot=0
 .param ss={vdd < 1.7} ff={vdd > 1.9}
@@ -80,17 +80,15 @@ xminus vdd vss inp_src inn_src refp_src refn_src clk_src rst_src pd_src feed
 * input-referred gain, volts at the ADC input per volt of calp - caln
 vgain gain 0 {gain}
 
-* simulated temperature, read once by the control section
-btemperature temperature 0 v = temper
-
 .param tstop={7*period+12n}
 * The StrongARM regenerates in about 100 ps at ff_hot, and a 100 ps maximum
 * step let it resolve the wrong way (12 LSB of code error); 50 ps does not.
 .tran 20p {tstop} 0 50p
 
 .control
-op
-if v(temperature) > 30
+* $temp replaces an operating point that only read the temperature and cost
+* 3300 Newton iterations at ss_cold; the record is the same to the last digit.
+if $temp > 30
   alterparam hot=1
   reset
 end
