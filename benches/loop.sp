@@ -4,19 +4,20 @@
 .param period=50n edge=150p
 
 * Correction per volt of differential V_cal at the comparator input, from
-* benches/comparator_cal.sp, and the top-plate attenuation of the slice, from
-* the residue steps of benches/offset.sp; their ratio is the input-referred gain.
+* make cal-sweep (schematic with the drawing's wire loads, commit 4234b99), and
+* the top-plate attenuation with the extracted comparator as the cdac's load,
+* from benches/cdac_settle_drawn.sp; their ratio is the input-referred gain.
 *                k_cal    attenuation
-* tt             0.0851   0.724
-* ss_cold        0.0941   0.795
-* ss_hot         0.0941   0.776
-* ff_hot         0.0827   0.631
+* tt             0.0660   0.628
+* ss_cold        0.0728   0.713
+* ss_hot         0.0739   0.693
+* ff_hot         0.0671   0.532
 * The control section sets hot from the corner's .temp card, which tells
 * ss_cold from ss_hot, since both run at 1.62 V.
 .param hot=0
 .param ss={vdd < 1.7} ff={vdd > 1.9}
-.param kcal={ss ? 0.0941 : ff ? 0.0827 : 0.0851}
-.param attenuation={ss ? (hot ? 0.776 : 0.795) : ff ? 0.631 : 0.724}
+.param kcal={ss ? (hot ? 0.0739 : 0.0728) : ff ? 0.0671 : 0.0660}
+.param attenuation={ss ? (hot ? 0.693 : 0.713) : ff ? 0.532 : 0.628}
 .param gain={kcal/attenuation}
 
 * C_cal imbalance worth +10 mV and -10 mV at the ADC input. A positive
