@@ -693,10 +693,14 @@ The drawn store nodes carry 12.5 to 13.2 fF of wiring beside the 9.2 fF C_s,
 and the extracted slice stepped 0.84 mV at tt (loop). Without the C_s MIMs
 the step fell to about 0.15 mV, too small even with an auxiliary pair three
 times as wide, because its degeneration sets the V_cal gain. With C_cal of
-three 26 um MIMs a side the extracted step was 0.56 mV at tt but 0.712 mV at
-ff_hot (signoff run of commit 03bc076), so C_cal is now three 27 um MIMs a
-side, 0.662 mV at ff_hot (``signoff sim``, loop). The vcmt replica in
-sar_logic grew with it to 1150 um.
+three 26 um MIMs a side the extracted step read 0.56 mV at tt but 0.712 mV
+at ff_hot (signoff run of commit 03bc076), so C_cal is now three 27 um MIMs
+a side, and the vcmt replica in sar_logic grew with it to 1150 um. The loop
+deck still referred its steps to the ADC input with the V_cal gain and
+attenuation of the old comparator, which read 4 to 14 % high. With both
+measured again (``make cal-sweep`` and ``benches/cdac_settle_drawn.sp``, the
+extracted comparator as the cdac's load) the step is 0.639 mV at ff_hot
+(``signoff sim``, loop, commit 02efef6).
 
 Snake resistor length off after resizing
 ----------------------------------------

@@ -62,10 +62,13 @@ not comparable one by one. The model rows have no model yet.
 | dnl, sndr, agree | | not built | | | | model | pending |
 | sequencer_bench, sequencer_reset, flow_setup, flow_hold, flow_violations | | not built | | | | | pending |
 
-The loop step at ff_hot was 0.712 mV with C_cal of three 26 um MIMs a side.
-C_cal is now three 27 um MIMs (commit 327109f), which gives 0.662 mV at
-ff_hot (`signoff sim signoff/vicwakesar.toml loop --corner ff_hot`, extracted
-comparator). The CI run of the final commit repeats every row.
+The loop step at ff_hot read 0.712 mV with C_cal of three 26 um MIMs a side
+and the loop deck's old referral to the ADC input. C_cal is now three 27 um
+MIMs (commit 327109f), and the deck refers its steps with the resized
+comparator's V_cal gain and the attenuation with the extracted comparator as
+the cdac's load (commit 02efef6), which gives 0.639 mV at ff_hot (`signoff
+sim signoff/vicwakesar.toml loop --corner ff_hot`). The CI run of the final
+commit repeats every row.
 
 The offset figures are trip points on a 0.5 mV grid. The comparator sized
 for its drawn loads doubled the preamplifier current, so the uncalibrated
@@ -219,6 +222,7 @@ Block benches, run by hand while designing (schematic, tt unless named; `make bl
 | Bench | Shows | CPU |
 |---|---|---|
 | `benches/cdac_settle.sp` | sampling time constant 0.164 ns (0.238 ns at ss_cold), attenuation 0.747, transfer error 0.024 LSB, bit step settled to 1/8 LSB in 0.47 ns | 10.5 s |
+| `benches/cdac_settle_drawn.sp` | attenuation with the extracted comparator as the load: 0.628 at tt, 0.713 at ss_cold, 0.693 at ss_hot, 0.532 at ff_hot (make block on commit 327109f), the loop deck's referral | 10 s |
 | `benches/cdac_leak.sp` | cdac leakage at 70 C, 0.9 nA in power-down | 7.7 s |
 | `benches/sar_logic_tb.sp` | one conversion per told code with a stand-in comparator, codes 0 and 63 calibrating, an unresolved slot, a held reset through power-down: bit cycle 1.25 ns, slot 4.01 ns, margin 24.6 ns with the stand-in, power-down leakage 4.5 nA at 70 C | 105 to 148 s |
 | `benches/sar_logic_vcmt.sp` | C_cal reaches 95 % of vcmt 1131 ns after a wake at tt, and the held reset's replica fires at 1306 ns (1296 and 1549 ns at ss_cold, 939 and 1045 ns at ff_hot), make block on commit 327109f | 1 s |
