@@ -722,3 +722,38 @@ widening its detector changed that spread by less than 0.05 ns, so the
 tracking error is not in the capacitor. The rest is the heavier StrongARM and
 output nodes (about 0.3 ns a bit) and the longer MSB wait (0.5 ns a
 conversion).
+Cheaper solver settings moved figures
+-------------------------------------
+
+To bring a CI run within 180 CPU-minutes we tried cheaper settings on hand
+runs of the signoff decks of commit bef78ae, and kept only those that gave
+the same figures. The costs below are Newton iterations, because CPU time on
+the shared machine moved by up to a third with its load.
+
+The offset deck at ff_hot sample 4 (42.00, 3.25, 3.25 and 3.75 mV, 338954
+iterations, 70 s) spends 77 % of its 70143 time points in the calibration
+cycles, 337 a cycle, and 21 % on the ramps, 115 a decision. KLU took 409745
+iterations and read 3.25 mV after the wake. trtol 2 in the calibration
+cycles, with 1 kept on the ramps, took 288786 and also read 3.25 mV after
+the wake, and trtol 7 there took 212919 but the loop no longer calibrated
+(every decision of the cold ramp went to outn). Gear took 411464 and moved
+three of the four figures, and interp saved nothing and left half-integer
+ramp marks at the ramp ends, which the trip script refuses. The calibration
+decisions dither at balance, so any change to the numerics of the cycles
+can move a worst sample by a grid step, and the offset deck keeps Sparse
+1.3 with trtol 1 throughout.
+
+The whole-core decks sit at their 50 ps step: 91 % of convert's 13569 time
+points at tt, in tracking and idle as much as in the conversions. ngspice
+takes the maximum step from the ``.tran`` line for the whole run (a resume
+reads it again from the same line), so it cannot grow in the idle stretches
+alone. A 200 ps step with trtol 1 gave the conversions 60 % more points and
+took 72823 iterations against 54325 (margins 0.1 ns longer), and trtol 1 in
+the conversions alone still took 67590. Device bypass took 55137 and moved
+margins by 20 to 40 ps. In the loop deck at ss_cold, going straight to the
+transient operating point, past the gmin and source stepping that fail
+there, read a step of 0.445 mV against 0.418 mV, so the transient operating
+point depends on the attempts ahead of it. In standby a 100 ns maximum step
+read 0.0431 uA against 0.0416 uA, since the largest 1 us window lies in the
+last clock burst. In wakeup, trtol 2 in the conversions saved a third of
+their time points but changed three codes on the ramp.
