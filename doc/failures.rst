@@ -738,10 +738,13 @@ cycles, with 1 kept on the ramps, took 288786 and also read 3.25 mV after
 the wake, and trtol 7 there took 212919 but the loop no longer calibrated
 (every decision of the cold ramp went to outn). Gear took 411464 and moved
 three of the four figures, and interp saved nothing and left half-integer
-ramp marks at the ramp ends, which the trip script refuses. The calibration
-decisions dither at balance, so any change to the numerics of the cycles
-can move a worst sample by a grid step, and the offset deck keeps Sparse
-1.3 with trtol 1 throughout.
+ramp marks at the ramp ends, which the trip script refuses. chgtol 1e-13
+made the ramp decisions chatter. Even a 1 us maximum step, which changes
+only the clear and power-down phases where nothing switches, read 2.25,
+2.75 and 2.75 mV for the cold, 16-cycle and wake figures of that sample.
+The calibration decisions dither at balance, so any change to the numerics
+ahead of a ramp can move a worst sample by a grid step or two, and the
+offset deck keeps Sparse 1.3, trtol 1 and its 100 ns step throughout.
 
 The whole-core decks sit at their 50 ps step: 91 % of convert's 13569 time
 points at tt, in tracking and idle as much as in the conversions. ngspice
