@@ -722,6 +722,7 @@ widening its detector changed that spread by less than 0.05 ns, so the
 tracking error is not in the capacitor. The rest is the heavier StrongARM and
 output nodes (about 0.3 ns a bit) and the longer MSB wait (0.5 ns a
 conversion).
+
 Cheaper solver settings moved figures
 -------------------------------------
 
