@@ -28,12 +28,12 @@ its section 3.5.1.
 
 ## Results
 
-The figures below come from ngspice 45, run by `signoff run
-signoff/vicwakesar.toml` on commit 03bc076 on 2026-12-20 at the four locked
-corners. The slice simulates the drawn comparator, extracted with capacitance
-only from `layout/comparator.tcl`, and the schematic netlists of the cdac,
-sar_logic and the sequencer's kit cells. The drawn comparator is also checked
-on its own (DRC, LVS, extraction, its trip row) by `signoff run
+The figures below come from ngspice 45, run by the CI run of commit f043762
+on 2026-12-20 (a fresh clone, `bash .ci/run` with an empty HOME) at the four
+locked corners. The slice simulates the drawn comparator, extracted with
+capacitance only from `layout/comparator.tcl`, and the schematic netlists of
+the cdac, sar_logic and the sequencer's kit cells. The drawn comparator is
+also checked on its own (DRC, LVS, extraction, its trip row) by `signoff run
 signoff/comparator.toml`. The mismatch rows draw 20 samples a corner, and a
 change to the netlists changes the draw, so samples of different commits are
 not comparable one by one. The model rows have no model yet.
@@ -41,40 +41,39 @@ not comparable one by one. The model rows have no model yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
-| rate (margin to the next clk rise) | at least 5 ns | 14.10 ns | 2.65 ns | 3.75 ns | 20.09 ns | extracted comparator, convert | missed at ss_cold and ss_hot |
+| rate (margin to the next clk rise) | at least 5 ns | 14.17 ns | 2.70 ns | 3.76 ns | 20.06 ns | extracted comparator, convert | missed at ss_cold and ss_hot |
 | function (code error) | at most 1 LSB | 1 | 1 | 1 | 1 | extracted comparator, convert | met |
-| power | at most 0.7 mW | 0.656 mW | | | | extracted comparator, convert | met |
+| power | at most 0.7 mW | 0.657 mW | | | | extracted comparator, convert | met |
 | trip (own row) | at most 2 mV | 1.754 mV | 1.254 mV | 1.754 mV | 3.754 mV | extracted comparator, trip | missed at ff_hot |
-| overload (own row) | at most 3.1 mV | 0.906 mV | 0.542 mV | 0.542 mV | 0.178 mV | extracted comparator, overload | met |
-| residue_split (own row) | at most 0.3 mV | 0.016 mV | 0.103 mV | 0.063 mV | 0.024 mV | extracted comparator, overload | met |
+| overload (own row) | at most 3.1 mV | 0.542 mV | 0.178 mV | 0.542 mV | 0.186 mV | extracted comparator, overload | met |
+| residue_split (own row) | at most 0.3 mV | 0.050 mV | 0.018 mV | 0.028 mV | 0.020 mV | extracted comparator, overload | met |
 | loop_steps (own row) | 12 of 12 | 12 | 12 | 12 | 12 | extracted comparator, loop | met |
-| loop_step (own row) | 0.3 to 0.7 mV | 0.561 mV | 0.470 mV | 0.494 mV | 0.712 mV | extracted comparator, loop | missed at ff_hot, see below |
-| wake_offset, 20 samples | at most 3.1 mV | 1.25 mV | 1.25 mV | 0.75 mV | 2.25 mV | extracted comparator, offset | met |
-| cold_offset, 20 samples | at most 3.1 mV | 1.25 mV | 1.25 mV | 1.25 mV | 1.75 mV | extracted comparator, offset | met |
-| uncal_offset, 20 samples (reported) | none | 13.2 mV worst | 15.6 mV | 15.6 mV | 20.4 mV | extracted comparator, offset | reported |
-| wake_16 (stretch) | at most 3.1 mV | 1.25 mV | 1.25 mV | 0.75 mV | 2.75 mV | extracted comparator, offset | met |
+| loop_step (own row) | 0.3 to 0.7 mV | 0.474 mV | 0.385 mV | 0.411 mV | 0.639 mV | extracted comparator, loop | met |
+| wake_offset, 20 samples | at most 3.1 mV | 1.25 mV | 1.75 mV | 1.25 mV | 2.25 mV | extracted comparator, offset | met |
+| cold_offset, 20 samples | at most 3.1 mV | 1.25 mV | 1.25 mV | 1.25 mV | 2.75 mV | extracted comparator, offset | met |
+| uncal_offset, 20 samples (reported) | none | 13.2 mV worst | 15.6 mV | 13.2 mV | 18.0 mV | extracted comparator, offset | reported |
+| wake_16 (stretch) | at most 3.1 mV | 1.25 mV | 1.75 mV | 1.25 mV | 2.25 mV | extracted comparator, offset | met |
 | codes (missing codes on the slow ramp) | 0 | 0 | | | | extracted comparator, wakeup | met |
 | ready_reset | exactly 128 cycles | 128 | | | | extracted comparator, wakeup (sequencer in d_cosim) | met |
 | ready_wake | exactly 32 cycles | 32 | | | | extracted comparator, wakeup (sequencer in d_cosim) | met |
-| standby | at most 1 uA | 0.042 uA | | | | extracted comparator, standby at 70 C | met |
+| standby | at most 1 uA | 0.042 uA | | | | extracted comparator, standby at 70 C | 9.9 min |
 | standby_nodes (own row) | 0 nodes | 0 | | | | standby at 70 C | met |
-| rate_30 (stretch) | at least 5 ns | 1.64 ns | | | | extracted comparator, convert at 30 MS/s | missed |
+| rate_30 (stretch) | at least 5 ns | 1.65 ns | | | | extracted comparator, convert at 30 MS/s | missed |
 | dnl, sndr, agree | | not built | | | | model | pending |
 | sequencer_bench, sequencer_reset, flow_setup, flow_hold, flow_violations | | not built | | | | | pending |
 
-The loop step at ff_hot read 0.712 mV with C_cal of three 26 um MIMs a side
-and the loop deck's old referral to the ADC input. C_cal is now three 27 um
-MIMs (commit 327109f), and the deck refers its steps with the resized
-comparator's V_cal gain and the attenuation with the extracted comparator as
-the cdac's load (commit 02efef6), which gives 0.639 mV at ff_hot (`signoff
-sim signoff/vicwakesar.toml loop --corner ff_hot`). The CI run of the final
-commit repeats every row.
+The loop step at ff_hot read 0.712 mV in the signoff run of commit 03bc076,
+with C_cal of three 26 um MIMs a side and the loop deck's old referral to the
+ADC input. C_cal is now three 27 um MIMs (commit 327109f), and the deck
+refers its steps with the resized comparator's V_cal gain and the
+attenuation with the extracted comparator as the cdac's load (commit
+02efef6).
 
 The offset figures are trip points on a 0.5 mV grid. The comparator sized
 for its drawn loads doubled the preamplifier current, so the uncalibrated
-offset fell from up to 42 mV to up to 20.4 mV, and the calibrated rows that
-missed at single samples before now hold with 0.85 mV to spare. Power rose
-from 0.400 to 0.656 mW with the larger currents and drivers.
+offset fell from up to 42 mV to up to 18 mV, and the calibrated rows that
+missed at single samples before now hold with 0.35 mV to spare. Power rose
+from 0.400 to 0.657 mW with the larger currents and drivers.
 
 ### Comparator
 
@@ -179,19 +178,20 @@ is judged only by signoff's last line, and only `SIGNOFF PASS` is signed off.
 ## Benches
 
 Sign-off benches, run by `signoff` at every corner that a row asks for. The
-CPU column is the time of each run in the CI run of commit 0960994 (a fresh
+CPU column is the time of each run in the CI run of commit f043762 (a fresh
 clone, `bash .ci/run` with an empty HOME, 8 runs side by side on 8 cores, each
-holding one core), read from the start and end of each run's files.
+holding one core), read from the start and end of each run's files. Every
+run simulates the extracted comparator.
 
 | Bench | Deck and measurement | What it does | CPU a run |
 |---|---|---|---|
-| convert | `benches/convert.sp`, `scripts/convert.tcl` | twelve conversions of the whole slice at {fs}: inputs 1/16 LSB and 1.5 LSB inside full scale and 0.4 mV above transitions at several bits; code error, margin and power | 7.4 to 8.3 min, 5.4 min at 30 MS/s |
-| wakeup | `benches/wakeup.sp`, `scripts/wakeup.tcl` | reset, a slow ramp through the 128 calibration cycles, 1 us power-down, wake; missing codes and both ready counts | 33 min |
+| convert | `benches/convert.sp`, `scripts/convert.tcl` | twelve conversions of the whole slice at {fs}: inputs 1/16 LSB and 1.5 LSB inside full scale and 0.4 mV above transitions at several bits; code error, margin and power | 10.6 to 11.2 min, 6.7 min at 30 MS/s |
+| wakeup | `benches/wakeup.sp`, `scripts/wakeup.tcl` | reset, a slow ramp through the 128 calibration cycles, 1 us power-down, wake; missing codes and both ready counts | 50 min |
 | standby | `benches/standby.sp`, `scripts/standby.tcl`, `scripts/standby_nodes.tcl` | three conversions, then 155 us of power-down at 70 C, the clock running through its first 5 us and last 10 us; largest 1 us average of the supply current, and the sar_logic gate nodes between 0.3 and 1.5 V at its end | 6.8 min |
-| offset | `benches/offset.sp`, `benches/slot_timing.spice`, `scripts/trip.tcl` | comparator and loop behind a stand-in of the cdac's own devices, with the slot pulses of the core at the corner; cold start from both C_cal plates at 0 V with the reset held through power-down; trip points at the ADC input with the loop frozen before calibration, after 128 cycles, and 16 and 32 cycles after a 100 us power-down | 51 to 79 s a sample, 67 s on average (89 min for all 80) |
-| trip | `benches/trip.sp`, `scripts/nominal_trip.tcl` | comparator behind the real cdac, loaded by the real sar_logic; MSB decisions on a slow ramp, each after the MSB wait that sar_logic makes at the corner; the nominal trip point | 0.5 to 0.6 min |
-| overload | `benches/overload.sp`, `scripts/overload.tcl` | as offset, without mismatch: 100 conversions at twice full scale, then the trip point; a walk of C_cal through the shorted decision's turnover with +1 and -1 LSB residues ahead of the short, referred to the ADC input by two ramps | 2.4 to 2.9 min |
-| loop | `benches/loop.sp`, `scripts/loop.tcl` | two whole cores (cdac, comparator, sar_logic) with C_cal set 10 mV off either way, six conversions each; conversions that stepped toward balance and the mean step | 3.4 to 6.9 min |
+| offset | `benches/offset.sp`, `benches/slot_timing.spice`, `scripts/trip.tcl` | comparator and loop behind a stand-in of the cdac's own devices, with the slot pulses of the core at the corner; cold start from both C_cal plates at 0 V with the reset held through power-down; trip points at the ADC input with the loop frozen before calibration, after 128 cycles, and 16 and 32 cycles after a 100 us power-down | 1.5 to 2.6 min a sample, 2.1 min on average (167 min for all 80) |
+| trip | `benches/trip.sp`, `scripts/nominal_trip.tcl` | comparator behind the real cdac, loaded by the real sar_logic; MSB decisions on a slow ramp, each after the MSB wait that sar_logic makes at the corner; the nominal trip point | 1.2 to 1.6 min |
+| overload | `benches/overload.sp`, `scripts/overload.tcl` | as offset, without mismatch: 100 conversions at twice full scale, then the trip point; a walk of C_cal through the shorted decision's turnover with +1 and -1 LSB residues ahead of the short, referred to the ADC input by two ramps | 3.6 to 4.5 min |
+| loop | `benches/loop.sp`, `scripts/loop.tcl` | two whole cores (cdac, comparator, sar_logic) with C_cal set 10 mV off either way, six conversions each; conversions that stepped toward balance and the mean step | 4.3 to 6.2 min |
 
 The whole slice costs about 25 s of CPU a conversion at tt with the sequencer
 as kit-cell transistors, and about 14 s with the sequencer in d_cosim, where
@@ -209,13 +209,18 @@ operating point at ss_cold (convert) and ss_hot (loop). Every deck keeps the
 default reltol. The standby record holds the clock low through 140 us of its
 power-down.
 
-The CI run of commit 0960994 took 41 minutes of wall time, about
-197 CPU-minutes in the slice's simulations and 6 more in its fault run, and
-gave the same rows and verdicts as the signoff run of 40ae5fe (SIGNOFF OPEN
-for both configurations, faults PASS, 127 tcltest cases passed). This is over
-the plan's budget of 180 CPU-minutes, mostly because the offset deck costs
-67 s a sample against 25: the trtol of 1 that balanced StrongARM decisions
-need sets about 270 time points a cycle. See `signoff/pending`.
+The CI run of commit f043762 took about 62 minutes of wall time and about
+320 CPU-minutes in the slice's simulations, with 10 more in its fault run. That is far over the plan's
+budget of 180 CPU-minutes, and the wakeup record alone is over the 45 minutes
+that one run may take. The extracted comparator roughly doubled the cost of
+every bench against the schematic with 1 to 2 fF wire estimates (offset 67 s
+a sample, convert 7.4 to 8.3 min, wakeup 33 min in the CI run of commit
+0960994). Hand runs of cheaper solver settings (``doc/failures.rst``) found
+that every change to the numerics of the offset deck's calibration cycles
+moves its worst samples by a grid step. A wakeup deck that relaxes trtol
+between conversions saved 10 % of its Newton iterations with every code and
+count unchanged, on the old comparator; it is not merged. See
+`signoff/pending`.
 
 Block benches, run by hand while designing (schematic, tt unless named; `make block` runs them at any corner):
 
