@@ -85,7 +85,7 @@ block: netlists
 	tclsh scripts/block.tcl $(BENCH) $(CORNER)
 
 # design-review cases at ff_hot: five 100 us wakes of 10, then 32; a 1 ms power-down
-review: netlists
+review: extracted
 	tclsh scripts/block.tcl review_wake ff_hot
 	tclsh scripts/trip.tcl build/blocks/ff_hot/review_wake/review_trip.txt
 	tclsh scripts/block.tcl review_long_pd ff_hot

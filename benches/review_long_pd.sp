@@ -1,6 +1,6 @@
 * review_long_pd: a 1 ms power-down, then 32 conversions
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
-.include build/xschem/comparator.spice
+.include build/extracted/comparator.spice
 .param vdd=1.8
 
 .param lsb=12.5m
@@ -8,25 +8,7 @@
 .param tcyc=20n tgrid=5n
 .param tpd=1m
 
-* Slot pulses of sar_logic in the whole core at each corner, from
-* benches/review_core_timing.sp (threshold to threshold at vdd/2, mean of two
-* conversions): bit latch, bit latch fall to cal, cal to slot latch, slot
-* latch, slot latch fall to cal fall, to share, share.
-* tt             0.96  0.82  2.11  0.80  0.20  0.37  0.48 ns
-* ss_cold        1.64  1.22  3.31  1.20  0.30  0.74  0.56 ns
-* ss_hot         1.56  1.19  2.98  1.39  0.30  0.48  0.86 ns
-* ff_hot         0.62  0.60  1.53  0.59  0.14  0.28  0.33 ns
-* The control section sets hot from the simulated temperature, which tells
-* ss_cold from ss_hot, since both run at 1.62 V.
-.param hot=0
-.param ss={vdd < 1.7} ff={vdd > 1.9}
-.param wbit={ss ? (hot ? 1.56n : 1.64n) : ff ? 0.62n : 0.96n}
-.param gcal={ss ? (hot ? 1.19n : 1.22n) : ff ? 0.60n : 0.82n}
-.param hold={ss ? (hot ? 2.98n : 3.31n) : ff ? 1.53n : 2.11n}
-.param wdec={ss ? (hot ? 1.39n : 1.20n) : ff ? 0.59n : 0.80n}
-.param gcalf={ss ? 0.30n : ff ? 0.14n : 0.20n}
-.param gshare={ss ? (hot ? 0.48n : 0.74n) : ff ? 0.28n : 0.37n}
-.param wshare={ss ? (hot ? 0.86n : 0.56n) : ff ? 0.33n : 0.48n}
+.include benches/slot_timing.spice
 
 * slot times within a bench cycle, pulse widths less one 0.1 ns edge
 .param tbit=4n tcal={tbit+wbit+gcal} tslot={tcal+hold} tshare={tslot+wdec+gshare}
@@ -56,7 +38,7 @@ vshare share 0 pulse(0 1 {start+tshare} 0.1n 0.1n {wshare-0.1n} {tcyc} {count})
 * trip-point ramp with the loop frozen, one decision on every grid point
 .subckt tripramp tsw vd latch mark params: start=0 span=10m steps=64
 vtsw tsw 0 pwl(0 0 {start-60n} 0 {start-59.9n} 1 {start-40n} 1 {start-39.9n} 0)
-vvd vd 0 pwl(0 0 {start-20n} 0 {start-19.9n} {-span} {start+steps*tgrid} {span} {start+steps*tgrid+0.1n} 0)
+vvd vd 0 pwl(0 0 {start-20n} 0 {start-19.9n} {-span} {start} {-span} {start+steps*tgrid} {span} {start+steps*tgrid+0.1n} 0)
 vlatch latch 0 pulse(0 1 {start+tgrid-2.6n} 0.1n 0.1n 2.7n {tgrid} {steps})
 vmark mark 0 pwl(0 0 {start} 0 {start+0.1n} 1 {start+steps*tgrid} 1 {start+steps*tgrid+0.1n} 2)
 .ends
