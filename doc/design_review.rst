@@ -280,13 +280,15 @@ asymmetry of the drawing sets it. Both stay in ``signoff/pending``.
 Cases run outside CI
 --------------------
 
-These cases are make targets, run by hand once and not part of CI. Every
-figure below is schematic. The review decks were run on 2026-12-20 with
-``make review`` on the cells of commit ddc8749 (C_cal of two 26 um MIMs a
-side), and the pd phases with ``make
-review-pd-phases`` on commit 695e760 (C_cal of 26 um, before the step was
-lowered). Neither has been run again on the comparator sized for its drawn
-loads (commit 95de62c and later), so their figures describe the older cells.
+These cases are make targets, run by hand once and not part of CI. The
+review decks were run again on 2026-12-21 with ``make review`` on commit
+de5fc8d, where they simulate the extracted comparator (capacitance only) with
+the slot pulses that the offset deck takes from the whole core at the
+corner. The V_cal sweep is schematic. The pd phases were run with ``make
+review-pd-phases`` on the schematic cells of commit 695e760 (C_cal of 26 um,
+before the step was lowered) and have not been run again since the
+comparator was sized for its drawn loads (commit 95de62c), so that row
+describes the older cells.
 
 .. list-table::
    :header-rows: 1
@@ -298,13 +300,16 @@ loads (commit 95de62c and later), so their figures describe the older cells.
    * - Five 100 us power-downs of 10 conversions each, then a wake of 32,
        at ff_hot
      - ``make review``
-     - Nominal (no mismatch): 0.66 mV after the first 128 conversions, after
-       the five short wakes and after the full wake. No mismatch sample was
-       run on these cells. The first-cut cells gave 1.10, 0.66 and 0.66 mV,
-       and 4.19, 5.07 and 5.07 mV for mismatch sample 18.
+     - Nominal (no mismatch), extracted comparator: 0.75 mV after the first
+       128 conversions, 0.75 mV after the five short wakes and -0.25 mV
+       after the full wake. No mismatch sample was run. The first-cut cells
+       gave 1.10, 0.66 and 0.66 mV, and 4.19, 5.07 and 5.07 mV for mismatch
+       sample 18.
    * - A 1 ms power-down, then 32 conversions, at ff_hot
      - ``make review``
-     - Nominal: 0.66 mV after 128, 2 us after the wake and after 32.
+     - Nominal, extracted comparator: 0.75 mV after 128, 0.25 mV 2 us after
+       the wake and -0.25 mV after 32. Both decks together took 4.1
+       CPU-minutes.
    * - V_cal sweep, correction range and local step at every corner, down to
        an aux common mode of 0 V
      - ``make cal-sweep``
