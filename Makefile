@@ -92,7 +92,7 @@ review: extracted
 	tclsh scripts/trip.tcl build/blocks/ff_hot/review_long_pd/review_trip.txt
 
 # pd released at six phases of clk on the whole slice, two decks side by side, at tt unless CORNER is given
-review-pd-phases: netlists synth cosim
+review-pd-phases: netlists extracted synth cosim
 	tclsh scripts/pd_phases.tcl $(or $(CORNER),tt)
 
 # V_cal sweep of the comparator, correction range and local step at every corner

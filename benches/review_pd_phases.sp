@@ -2,7 +2,7 @@
 
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include build/xschem/cdac.spice
-.include build/xschem/comparator.spice
+.include build/extracted/comparator.spice
 .include build/xschem/sar_logic.spice
 .include spice/vicwakesar_cosim.spice
 .param period=50n
