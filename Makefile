@@ -11,7 +11,7 @@ KIT_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/synth/sequencer.spice
 
-.PHONY: review review-pd-phases cal-sweep all netlists synth cosim standby-nodes layout extracted layout-png check-rtl test signoff ci pending clean block
+.PHONY: cpu review review-pd-phases cal-sweep all netlists synth cosim standby-nodes layout extracted layout-png check-rtl test signoff ci pending clean block
 
 all: netlists synth cosim standby-nodes layout
 
@@ -108,7 +108,11 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-ci: all check-rtl test pending signoff
+# analysis CPU of every sign-off run, from the rusage line of each deck
+cpu:
+	tclsh scripts/cpu_report.tcl build/signoff/vicwakesar build/signoff/comparator
+
+ci: all check-rtl test pending signoff cpu
 
 clean:
 	rm -rf build

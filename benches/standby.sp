@@ -61,6 +61,7 @@ set wr_vecnames
 option numdgt=7
 save v(pd) i(vvdd)
 run
+rusage time
 let supply = -i(vvdd)
 wrdata standby.txt v(pd) supply
 .endc

@@ -82,6 +82,7 @@ end
 let wait = v(wait)
 set wait = $&wait
 run
+rusage time
 set src = $curplot
 let period = 7n
 let count = 17
