@@ -1,7 +1,7 @@
 * convert: a dozen conversions of the whole slice, at {fs}
 
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
-.include spice/vicwakesar.spice
+.include spice/vicwakesar_cosim.spice
 .param fs=20e6
 .param period={1/fs}
 .param edge=150p
@@ -17,7 +17,37 @@
 .param t1={period/4+settle}
 .func at(k) {k*period+period/4+settle}
 
+* A deck with .if keeps every model of the kit, and its wiring-capacitor and
+* RDL models refer to parameters that no corner file defines, which ngspice
+* refuses. No device of the slice uses those models, so they are set to 0.
+.param cp1f=0 cp1fsw=0
++ cl1d=0 cl1dsw=0 cl1f=0 cl1fsw=0 cl1p1=0 cl1p1sw=0
++ cm1d=0 cm1dsw=0 cm1f=0 cm1fsw=0 cm1l1=0 cm1l1sw=0 cm1p1=0 cm1p1sw=0
++ cm2d=0 cm2dsw=0 cm2f=0 cm2fsw=0 cm2l1=0 cm2l1sw=0 cm2m1=0 cm2m1sw=0
++ cm2p1=0 cm2p1sw=0
++ cm3d=0 cm3dsw=0 cm3f=0 cm3fsw=0 cm3l1=0 cm3l1sw=0 cm3m1=0 cm3m1sw=0
++ cm3m2=0 cm3m2sw=0 cm3p1=0 cm3p1sw=0
++ cm4d=0 cm4dsw=0 cm4f=0 cm4fsw=0 cm4l1=0 cm4l1sw=0 cm4m1=0 cm4m1sw=0
++ cm4m2=0 cm4m2sw=0 cm4m3=0 cm4m3sw=0 cm4p1=0 cm4p1sw=0
++ cm5d=0 cm5dsw=0 cm5f=0 cm5fsw=0 cm5l1=0 cm5l1sw=0 cm5m1=0 cm5m1sw=0
++ cm5m2=0 cm5m2sw=0 cm5m3=0 cm5m3sw=0 cm5m4=0 cm5m4sw=0 cm5p1=0 cm5p1sw=0
++ crdld=0 crdldsw=0 crdlf=0 crdlfsw=0 crdll1=0 crdll1sw=0 crdlm1=0 crdlm1sw=0
++ crdlm2=0 crdlm2sw=0 crdlm3=0 crdlm3sw=0 crdlm4=0 crdlm4sw=0 crdlm5=0 crdlm5sw=0
++ crdlp1=0 crdlp1sw=0 rcrdlcon=0 rrdl=0 tol_rdl=0
+
+* The sequencer's transistors bear only on the power row (tt, 20 MS/s). At
+* the slow corners the sequencer runs from its RTL through d_cosim, with the
+* same loads on clkg and caldone, for less than half the CPU and the same
+* codes. At ff_hot and at 30 MS/s d_cosim moved one or two codes 1/32 LSB
+* above a transition by 1 LSB, so those runs keep the kit cells as well.
+* ready is not recorded, and stays unknown under d_cosim, since rst_n is
+* low from time zero and Icarus resets only on an edge.
+.param kit_sequencer={vdd > 1.7}
+.if (kit_sequencer)
 xdut vdd vss vinp vinn vrefp vrefn clk pd rst_n d5 d4 d3 d2 d1 d0 done ready vicwakesar
+.else
+xdut vdd vss vinp vinn vrefp vrefn clk pd rst_n d5 d4 d3 d2 d1 d0 done ready vicwakesar_cosim
+.endif
 
 * supply
 vvdd vdd 0 {vdd}
@@ -75,6 +105,9 @@ cready ready 0 20f
 .tran 20p {tstop} 0 50p
 
 .control
+* d_cosim's A devices make ngspice lower trtol from 7 to 1, which moved the
+* margins by up to 0.1 ns against the kit-cell sequencer; keep 7 in every run.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
