@@ -81,7 +81,9 @@ xminus vdd vss inp_src inn_src refp_src refn_src clk_src rst_src pd_src feed
 * input-referred gain, volts at the ADC input per volt of calp - caln
 vgain gain 0 {gain}
 
-.param tstop={7*period+12n}
+* The seventh rising edge, at 310 ns, reads the step of the sixth conversion,
+* and the run ends 2 ns after it.
+.param tstop={6*period+12n}
 * The StrongARM regenerates in about 100 ps at ff_hot, and a 100 ps maximum
 * step let it resolve the wrong way (12 LSB of code error); 50 ps does not.
 .tran 20p {tstop} 0 50p
