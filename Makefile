@@ -38,7 +38,7 @@ build/synth/sequencer.v: rtl/sequencer.sv flow/synth.ys
 $(SEQUENCER): build/synth/sequencer.v scripts/netlist_spice.tcl
 	tclsh scripts/netlist_spice.tcl $< $(KIT_SPICE) $@
 
-# the sequencer RTL for d_cosim in the long wakeup record
+# the sequencer RTL for d_cosim, in the wakeup record and at the slow corners of convert
 cosim: build/sim/sequencer.vvp
 
 build/sim/sequencer.vvp: rtl/sequencer.sv

@@ -114,6 +114,7 @@ option numdgt=7
 save v(clk) v(inp_src) v(inn_src) v(done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.eoc)
 + i(vvdd) v(refp_src) i(vrefp_src) v(refn_src) i(vrefn_src)
 run
+rusage time
 let supply = -i(vvdd)
 let refp_power = v(refp_src)*i(vrefp_src)
 let refn_power = v(refn_src)*i(vrefn_src)

@@ -98,6 +98,7 @@ end
 save v(clk_src) v(gain) v(xplus.xcore.xcmp.calp) v(xplus.xcore.xcmp.caln)
 + v(xminus.xcore.xcmp.calp) v(xminus.xcore.xcmp.caln)
 run
+rusage time
 let plus = v(xplus.xcore.xcmp.calp) - v(xplus.xcore.xcmp.caln)
 let minus = v(xminus.xcore.xcmp.calp) - v(xminus.xcore.xcmp.caln)
 let clk = v(clk_src)

@@ -142,6 +142,7 @@ if v(temperature) > 30
 end
 save v(mark) v(vd) v(outp) v(outn)
 run
+rusage time
 linearize v(mark) v(vd) v(outp) v(outn)
 set src = $curplot
 set wr_singlescale

@@ -164,6 +164,7 @@ if v(temperature) > 30
 end
 save v(mark) v(vd) v(outp) v(outn) v(walk) v(held) v(imbalance)
 run
+rusage time
 linearize v(mark) v(vd) v(outp) v(outn) v(walk) v(held) v(imbalance)
 set src = $curplot
 set wr_singlescale
