@@ -761,3 +761,106 @@ point depends on the attempts ahead of it. In standby a 100 ns maximum step
 read 0.0431 uA against 0.0416 uA, since the largest 1 us window lies in the
 last clock burst. In wakeup, trtol 2 in the conversions saved a third of
 their time points but changed three codes on the ramp.
+
+Offset figures move with a null change
+--------------------------------------
+
+To halve the offset deck's CPU we replaced three of its four 30-point trip
+ramps by a four-step search and an eight-point ramp, which cut its Newton
+iterations by 13.5 % at every corner. The figures of 30 samples (1 to 10 at
+ss_cold and ff_hot, 1 to 5 at tt and ss_hot, extracted comparator, commit
+3f6dd2c) were compared with the unchanged deck. tt kept every figure, but at
+ss_cold and ff_hot the calibrated figures moved by up to two 0.5 mV steps in
+most samples, and ss_cold samples 2 and 5 gave no value, because one of the
+eight decisions near the trip point was still unresolved when it was read
+(1.35 to 1.58 V apart at ss_cold) or the crossing fell outside the short
+ramp.
+
+A change that does nothing to the circuit showed why. With 1e15 ohm added
+from outp to ground (1.8 fA) and nothing else changed, ff_hot samples 1 to
+10 gave these calibrated figures (cold, 16 cycles after the wake, 32 after
+it, mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Deck as built
+     - With 1e15 ohm on outp
+     - Largest move (steps)
+   * - 2
+     - -0.25, 0.75, -0.25
+     - 0.75, 0.25, 0.75
+     - 2
+   * - 4
+     - -0.75, -1.25, -1.25
+     - -1.75, -1.75, -0.25
+     - 2
+   * - 6
+     - 0.75, 0.25, 1.25
+     - 0.25, 1.25, 0.75
+     - 2
+   * - 8
+     - 2.75, 1.75, 1.75
+     - 1.75, 2.25, 2.75
+     - 2
+
+Samples 1, 5 and 7 moved by one step and 3, 9 and 10 not at all, and
+sample 6's uncalibrated figure moved by one 2.4 mV step. The runs repeat to
+the iteration with the same deck and seed, so this is not noise of the
+machine but the loop's dither: once it has converged, every slot decision is
+made within a fraction of a step of balance, and the rounding of one time
+step decides which way C_cal goes next. The calibrated figures therefore
+carry about +-1 mV of numerical spread at ff_hot and ss_cold, whatever the
+deck does, and no change can meet a rule of one step per sample. The worst
+figure of the ten samples moved from 2.75 to 2.75 mV (cold) and from 1.75
+to 2.75 mV (wake) with the null change.
+
+Other candidates measured on the same samples, none kept: trtol 2 outside
+the ramps (by stop and resume) with the search took 29 % fewer iterations
+but moved tt sample 1 by two steps, where every neutral change kept tt
+whole; linear sums in place of the behavioural bench sums saved no CPU and
+moved figures within the same spread. The deck is unchanged, at 102k to 114k
+time points, 345k to 400k iterations and 106 to 130 s of CPU a sample on
+the loaded machine. 78 % of its points lie in the 160 calibration cycles
+(about 410 a cycle), so cheaper ramps alone could save at most about 21 %.
+Any real saving must change the numerics of the calibration cycles, and
+judging it needs a statistical comparison (the worst and the spread of
+each corner's 20 samples against several null changes of the deck as
+built), not a sample-by-sample one.
+
+d_cosim in convert at ff_hot and 30 MS/s
+----------------------------------------
+
+The sequencer's transistors bear only on the power row, so convert was run
+with the sequencer in d_cosim (20 fF on clkg and 5 fF on caldone, as in the
+wakeup record) wherever power is not judged. At ss_cold and ss_hot every
+code and every edge count matched the kit cells, margins moved by at most
+18 ps (2.699 and 3.769 ns), and the runs took 176 and 170 s of CPU against
+453 and 460 s. At ff_hot two codes 1/32 LSB above a transition moved by
+1 LSB (-99.6 mV from 24 to 23, 50.4 mV from 36 to 35), and at tt and 30 MS/s
+one (-187.1 mV from 16 to 17). Loads of 18 fF on clkg and 15 fF on caldone,
+closer to the kit cells' pins, still moved the 30 MS/s code, so the cause
+is not the wrapper's load and was not isolated. convert therefore runs the
+sequencer in d_cosim at ss_cold and ss_hot only.
+
+Two traps came with it. A deck that holds ``.if`` keeps every model of the
+kit, and the kit's wiring-capacitor and RDL models refer to 89 parameters
+that none of our corner files define, so ngspice stopped with "Undefined
+parameter" at every corner. The deck sets those names to 0, since no device
+of the slice uses them. And d_cosim's A devices make ngspice lower trtol
+from 7 to 1, which gave 21717 time points against 13851 and moved every
+margin by 70 to 101 ps. ``set xtrtol=7`` keeps the kit run's numerics.
+
+Device bypass and KLU in convert and loop
+-----------------------------------------
+
+``.option bypass=1`` in convert at tt moved one code (12.9 mV from 32 to
+33), added two eoc glitches, moved margins by -83 to +49 ps and power from
+0.6570 to 0.6634 mW, for no CPU saved (load time fell 14 % and factor time
+rose 14 %). In the loop deck it lowered the mean step by 3.4 %. KLU with
+d_cosim at ss kept every code within 1 ps of margin, but saved only about
+one CPU-minute a CI run, so it was not taken. The loop deck now ends 2 ns
+after the seventh rising edge, which reads the sixth step, instead of
+simulating an eighth period that nothing read: the same record to 312 ns at
+every corner and 14 % fewer iterations.
