@@ -813,8 +813,8 @@ made within a fraction of a step of balance, and the rounding of one time
 step decides which way C_cal goes next. The calibrated figures therefore
 carry about +-1 mV of numerical spread at ff_hot and ss_cold, whatever the
 deck does, and no change can meet a rule of one step per sample. The worst
-figure of the ten samples moved from 2.75 to 2.75 mV (cold) and from 1.75
-to 2.75 mV (wake) with the null change.
+cold figure of the ten samples went from 2.75 to 1.75 mV and the worst
+wake figure from 1.75 to 2.75 mV with the null change.
 
 Other candidates measured on the same samples, none kept: trtol 2 outside
 the ramps (by stop and resume) with the search took 29 % fewer iterations
