@@ -284,11 +284,9 @@ These cases are make targets, run by hand once and not part of CI. The
 review decks were run again on 2026-12-21 with ``make review`` on commit
 de5fc8d, where they simulate the extracted comparator (capacitance only) with
 the slot pulses that the offset deck takes from the whole core at the
-corner. The V_cal sweep is schematic. The pd phases were run with ``make
-review-pd-phases`` on the schematic cells of commit 695e760 (C_cal of 26 um,
-before the step was lowered) and have not been run again since the
-comparator was sized for its drawn loads (commit 95de62c), so that row
-describes the older cells.
+corner. The pd phases were run again the same day with ``make
+review-pd-phases`` on commit 01bf06b, on the whole slice with the extracted
+comparator. The V_cal sweep is schematic.
 
 .. list-table::
    :header-rows: 1
@@ -325,18 +323,16 @@ describes the older cells.
        0.68 V of vcalh's 0.79 V within the slot.
    * - pd released in each phase of the clock on transistors
      - ``make review-pd-phases``
-     - The whole slice (schematic cells, sequencer in d_cosim) releases pd
-       0.1 ns before and after the rising edge, mid-high, 0.1 ns before and
-       after the falling edge, and mid-low. Two decks of
+     - The whole slice (extracted comparator, sequencer in d_cosim) releases
+       pd 0.1 ns before and after the rising edge, mid-high, 0.1 ns before
+       and after the falling edge, and mid-low. Two decks of
        ``benches/review_pd_phases.sp`` each count 100 cycles from reset and
        then wake three times from a 1 us power-down with the input held at
-       the middle of a code. At tt every phase gave caldone below 1 mV at the
-       first gated edge, no gated clock pulse shorter than the normal
-       12.5 ns, ready after exactly 32 caldone pulses, and the right code in
-       all 34 conversions after the wake. A release 0.1 ns ahead of the
-       rising edge held that edge back, and the first conversion followed one
-       period later. The run took 177 CPU-minutes. It was not run at ss_hot
-       or ff_hot.
+       the middle of a code. At tt every phase gave caldone at 0.000 V at the
+       first gated edge, no gated clock pulse shorter than 12.49 ns of the
+       normal 12.51 ns, ready after exactly 32 caldone pulses, and the right
+       code in all 34 conversions after the wake. The run took 150
+       CPU-minutes. It was not run at ss_hot or ff_hot.
 
 Crossed corners
 ---------------
