@@ -149,9 +149,10 @@ The test command is `make ci`, which `.ci/run` calls after installing what it
 needs. It builds every netlist from source (xschem for the leaf cells, Yosys
 and `scripts/netlist_spice.tcl` for the sequencer, Icarus for the sequencer's
 d_cosim model, Magic for the comparator's GDS), runs the sequencer's Icarus
-check, runs the Tcl unit tests, prints `signoff/pending` and then runs the
+check, runs the Tcl unit tests, prints `signoff/pending`, runs the
 whole sign-off of both configurations, `signoff/vicwakesar.toml` (the slice)
-and `signoff/comparator.toml` (the drawn comparator).
+and `signoff/comparator.toml` (the drawn comparator), and closes with the
+analysis CPU of every simulation that the sign-off ran.
 
 | Target | What it does |
 |---|---|
@@ -159,6 +160,7 @@ and `signoff/comparator.toml` (the drawn comparator).
 | `make check-rtl` | short Icarus check of the sequencer |
 | `make test` | tcltest files under `tests/` |
 | `make signoff` | `signoff run` on both configurations |
+| `make cpu` | analysis CPU of every sign-off run by bench, from the `rusage time` line that each deck prints (`scripts/cpu_report.tcl`) |
 | `make ci` | all of the above, in that order |
 | `make block BENCH=name CORNER=ss_cold` | one hand-run block bench at a locked or crossed corner (`scripts/block.tcl`) |
 | `make review`, `make cal-sweep`, `make review-pd-phases` | design-review cases run by hand, see `doc/design_review.rst` |
@@ -232,7 +234,8 @@ Block benches, run by hand while designing (schematic, tt unless named; `make bl
 | `benches/sar_logic_tb.sp` | one conversion per told code with a stand-in comparator, codes 0 and 63 calibrating, an unresolved slot, a held reset through power-down: bit cycle 1.25 ns, slot 4.01 ns, margin 24.6 ns with the stand-in, power-down leakage 4.5 nA at 70 C | 105 to 148 s |
 | `benches/sar_logic_vcmt.sp` | C_cal reaches 95 % of vcmt 1131 ns after a wake at tt, and the held reset's replica fires at 1306 ns (1296 and 1549 ns at ss_cold, 939 and 1045 ns at ff_hot), make block on commit 327109f | 1 s |
 | `benches/review_core_timing.sp` | slot pulses of sar_logic in the whole core, copied into `benches/slot_timing.spice` | 35 to 45 s |
-| `benches/review_pd_phases.sp` | `make review-pd-phases`: pd released at six phases of clk on the whole slice, see `doc/design_review.rst` | 88 min a deck, two decks |
+| `benches/review_pd_phases.sp` | `make review-pd-phases`: pd released at six phases of clk on the whole slice with the extracted comparator, see `doc/design_review.rst` | 150 CPU-min for both decks |
+| `benches/review_wake.sp`, `benches/review_long_pd.sp` | `make review`: five short wakes and a 1 ms power-down at ff_hot on the extracted comparator, see `doc/design_review.rst` | 4.1 min for both |
 | `benches/comparator_speed.sp` | decision time, fire delay and settled fraction with the real cdac and sar_logic as loads, see Results | 43 to 75 s |
 | `benches/comparator_speed_drawn.sp` | the same on the extracted comparator | 43 to 69 s |
 | `benches/comparator_cal.sp` | correction range 52.5 mV at ss_cold and up to 96.4 mV, step 0.26 to 0.33 mV near zero and 0.13 to 0.20 mV away from zero at 25 mV (comparator input), also at an aux common mode down to 0 V, make cal-sweep on commit 4234b99 | 3.5 to 27 s |
