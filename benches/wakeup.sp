@@ -12,6 +12,8 @@
 .param pd_start={142*period+period/2}
 .param pd_end={pd_start+1u}
 .param tstop={pd_end+37*period}
+.csparam period={period}
+.csparam tstop={tstop}
 
 * The sequencer runs from its RTL here, to keep this long record within budget.
 * rst_n starts high for 2 ns, because Icarus resets only on an edge.
@@ -61,7 +63,47 @@ set wr_vecnames
 option numdgt=7
 save v(clk) v(inp_src) v(inn_src) v(done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.eoc)
 + v(xdut.caldone) v(ready) v(rst_n) v(pd)
+
+* The d_cosim devices make ngspice run the whole record at trtol 1. The quiet
+* stretches run at 7, the ngspice default, which saves about 4 % of the time
+* points and gives exactly the same codes and counts. A stretch starts 37 ns
+* into a period, after eoc (about 35.7 ns at tt, the one corner of this
+* record), and ends 11 ns into the next, 1.35 ns ahead of the sampling edge.
+* The first one covers the reset.
+let settled = 37n
+let sampling = period + 11n
+
+* stops at both ends of every stretch
+stop when time = $&sampling
+let switches = 1
+let start = period + settled
+while start < tstop
+  stop when time = $&start
+  let switches = switches + 1
+  let finish = start - settled + sampling
+  if finish < tstop
+    stop when time = $&finish
+    let switches = switches + 1
+  end
+  let start = start + period
+end
+
+* trtol 7 inside the stretches, 1 outside
+set xtrtol=7
 run
+let quiet = 0
+let switch = 0
+while switch < switches
+  if quiet
+    set xtrtol=7
+  else
+    unset xtrtol
+  end
+  let quiet = 1 - quiet
+  resume
+  let switch = switch + 1
+end
+
 wrdata wakeup.txt v(clk) v(inp_src) v(inn_src) v(done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xdut.eoc) v(xdut.caldone) v(ready) v(rst_n) v(pd)
 .endc
