@@ -103,6 +103,7 @@ while switch < switches
   resume
   let switch = switch + 1
 end
+rusage time
 
 wrdata wakeup.txt v(clk) v(inp_src) v(inn_src) v(done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xdut.eoc) v(xdut.caldone) v(ready) v(rst_n) v(pd)
