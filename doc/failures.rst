@@ -864,3 +864,24 @@ one CPU-minute a CI run, so it was not taken. The loop deck now ends 2 ns
 after the seventh rising edge, which reads the sixth step, instead of
 simulating an eighth period that nothing read: the same record to 312 ns at
 every corner and 14 % fewer iterations.
+
+Wakeup deck at trtol 2
+----------------------
+
+The d_cosim devices make ngspice run the whole wakeup record at trtol 1,
+and 80 % of its CPU lies in the conversions (about 1290 time points and
+5000 Newton iterations a period at tt, against 190 and 720 in tracking and
+74 and 222 in the idle rest). trtol 2 through whole conversions (set with
+``xtrtol`` by stop and resume at fixed times of each period) took 26 % fewer
+iterations but changed 11 codes of the ramp, since the loop dithers at
+balance and the ramp's 6.2 mV spacing holds long runs of conversions within
+0.2 to 0.5 mV of a transition, where one trim step moves the code. The deck
+now keeps trtol 1 through each conversion and uses 7 only from 37 ns into a
+period to 11 ns into the next, after eoc (about 35.7 ns at tt) and ahead of
+the sampling edge: every code of the 198 conversions, all 177 caldone
+pulses and both ready counts are the same, for 4.3 % fewer time points.
+trtol 2 in the bit cycles alone, with 1 kept at the sampling edge and the
+slot, kept every code and C_cal within 2.3 uV over the first 1000 ns for
+18 % fewer iterations, but no full record of it was finished. Each stop
+costs a breakpoint, so such a table of phases moves the done edge by up to
+8.6 ps.
