@@ -816,6 +816,45 @@ deck does, and no change can meet a rule of one step per sample. The worst
 cold figure of the ten samples went from 2.75 to 1.75 mV and the worst
 wake figure from 1.75 to 2.75 mV with the null change.
 
+The same null change on all 80 samples, against the CI run of commit
+8486a52 (the deck and netlist as built), moved the calibrated figures of
+these many samples at each corner, by at most the largest move shown.
+Worst and rms are over the 20 samples, deck as built / with the null change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cold, worst (mV)
+     - Wake, worst (mV)
+     - Samples moved (cold, 16, wake)
+     - Largest move (mV)
+     - rms of the three figures (mV)
+   * - tt
+     - 1.25 / 1.25
+     - 1.25 / 1.25
+     - 1, 1, 2
+     - 1.0
+     - 0.58 / 0.56, 0.73 / 0.68, 0.64 / 0.64
+   * - ss_cold
+     - 1.25 / 1.00
+     - 1.75 / 1.75
+     - 9, 13, 13
+     - 1.5
+     - 0.66 / 0.51, 0.80 / 0.60, 0.77 / 0.78
+   * - ss_hot
+     - 1.25 / 1.25
+     - 1.25 / 1.25
+     - 3, 5, 2
+     - 0.5
+     - 0.49 / 0.51, 0.56 / 0.49, 0.43 / 0.49
+   * - ff_hot
+     - 2.75 / 1.75
+     - 2.25 / 2.75
+     - 10, 8, 12
+     - 1.0
+     - 1.17 / 1.09, 1.11 / 1.11, 1.15 / 1.25
+
 Other candidates measured on the same samples, none kept: trtol 2 outside
 the ramps (by stop and resume) with the search took 29 % fewer iterations
 but moved tt sample 1 by two steps, where every neutral change kept tt
