@@ -22,7 +22,8 @@ proc cpu::seconds {log} {
     return [lindex $found end]
 }
 
-# bench folder => list of run seconds, for every run.log below root
+# bench folder => list of run seconds, for every ngspice run folder (run.sp and
+# run.log) below root; a fault's own run.log sits beside no deck
 proc cpu::collect {root} {
     if {![file isdirectory $root]} { error "no folder $root" }
     set runs [dict create]
@@ -32,7 +33,7 @@ proc cpu::collect {root} {
         foreach entry [lsort [glob -nocomplain -directory $folder *]] {
             if {[file isdirectory $entry]} {
                 lappend pending $entry
-            } elseif {[file tail $entry] eq "run.log"} {
+            } elseif {[file tail $entry] eq "run.log" && [file exists [file join $folder run.sp]]} {
                 set bench [file dirname [file dirname $entry]]
                 set relative [string range $bench [string length $root] end]
                 dict lappend runs [string trimleft $relative /] [seconds $entry]

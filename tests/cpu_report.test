@@ -23,7 +23,7 @@ test cpu-4 {a garbled value fails} -body {
 test cpu-5 {runs are grouped by bench} -body {
     set runs [cpu::collect [file join $cases cpu_tree]]
     list [lsort [dict keys $runs]] [lsort -real [dict get $runs spec/offset]]
-} -result {{spec/convert spec/offset} {30 90}}
+} -result {{faults/spec/convert spec/convert spec/offset} {30 90}}
 
 test cpu-6 {minutes, with the cheaper run first and last in the range} -body {
     set forward [cpu::report [dict create offset {30 90}]]
@@ -33,7 +33,7 @@ test cpu-6 {minutes, with the cheaper run first and last in the range} -body {
 
 test cpu-7 {the total sums every bench} -body {
     set text [cpu::report [cpu::collect [file join $cases cpu_tree]]]
-    regexp {total\s+12.0 min} $text
+    regexp {total\s+14.0 min} $text
 } -result 1
 
 test cpu-8 {a folder without runs fails} -body {
@@ -43,5 +43,9 @@ test cpu-8 {a folder without runs fails} -body {
 test cpu-9 {a missing folder fails} -body {
     cpu::collect [file join $cases no_such_folder]
 } -returnCodes error -match glob -result {no folder*}
+
+test cpu-10 {a log beside no deck is no simulation and is left out} -body {
+    dict keys [cpu::collect [file join $cases cpu_tree faults]]
+} -result spec/convert
 
 cleanupTests

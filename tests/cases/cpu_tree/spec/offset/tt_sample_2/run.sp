@@ -1,0 +1,2 @@
+* test case deck
+.end
