@@ -28,11 +28,12 @@ its section 3.5.1.
 
 ## Results
 
-The figures below come from ngspice 45, run by the CI run of commit f043762
-on 2026-12-20 (a fresh clone, `bash .ci/run` with an empty HOME) at the four
+The figures below come from ngspice 45, run by the CI run of commit 418f9de
+on 2026-12-21 (a fresh clone, `bash .ci/run` with an empty HOME) at the four
 locked corners. The slice simulates the drawn comparator, extracted with
 capacitance only from `layout/comparator.tcl`, and the schematic netlists of
-the cdac, sar_logic and the sequencer's kit cells. The drawn comparator is
+the cdac, sar_logic and the sequencer's kit cells (the sequencer's RTL
+through d_cosim in wakeup and in convert at ss_cold and ss_hot). The drawn comparator is
 also checked on its own (DRC, LVS, extraction, its trip row) by `signoff run
 signoff/comparator.toml`. The mismatch rows draw 20 samples a corner, and a
 change to the netlists changes the draw, so samples of different commits are
@@ -41,7 +42,7 @@ not comparable one by one. The model rows have no model yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
-| rate (margin to the next clk rise) | at least 5 ns | 14.17 ns | 2.70 ns | 3.76 ns | 20.06 ns | extracted comparator, convert | missed at ss_cold and ss_hot |
+| rate (margin to the next clk rise) | at least 5 ns | 14.17 ns | 2.70 ns | 3.77 ns | 20.06 ns | extracted comparator, convert | missed at ss_cold and ss_hot |
 | function (code error) | at most 1 LSB | 1 | 1 | 1 | 1 | extracted comparator, convert | met |
 | power | at most 0.7 mW | 0.657 mW | | | | extracted comparator, convert | met |
 | trip (own row) | at most 2 mV | 1.754 mV | 1.254 mV | 1.754 mV | 3.754 mV | extracted comparator, trip | missed at ff_hot |
@@ -56,7 +57,7 @@ not comparable one by one. The model rows have no model yet.
 | codes (missing codes on the slow ramp) | 0 | 0 | | | | extracted comparator, wakeup | met |
 | ready_reset | exactly 128 cycles | 128 | | | | extracted comparator, wakeup (sequencer in d_cosim) | met |
 | ready_wake | exactly 32 cycles | 32 | | | | extracted comparator, wakeup (sequencer in d_cosim) | met |
-| standby | at most 1 uA | 0.042 uA | | | | extracted comparator, standby at 70 C | 9.9 min |
+| standby | at most 1 uA | 0.042 uA | | | | extracted comparator, standby at 70 C | met |
 | standby_nodes (own row) | 0 nodes | 0 | | | | standby at 70 C | met |
 | rate_30 (stretch) | at least 5 ns | 1.65 ns | | | | extracted comparator, convert at 30 MS/s | missed |
 | dnl, sndr, agree | | not built | | | | model | pending |
@@ -74,6 +75,14 @@ for its drawn loads doubled the preamplifier current, so the uncalibrated
 offset fell from up to 42 mV to up to 18 mV, and the calibrated rows that
 missed at single samples before now hold with 0.35 mV to spare. Power rose
 from 0.400 to 0.657 mW with the larger currents and drivers.
+
+Those 0.35 mV lie inside the numerical spread of the offset deck. The loop
+dithers within a step of balance once it has converged, and the rounding of
+one time step decides its next move. A change that does nothing to the
+circuit (1e15 ohm from outp to ground) moved the calibrated figures of up to
+13 of 20 samples a corner by up to 1.5 mV, and the worst ff_hot figures from
+2.75 to 1.75 mV (cold) and from 2.25 to 2.75 mV (wake), on all 80 samples
+against the CI run of commit 8486a52 (``doc/failures.rst``).
 
 ### Comparator
 
@@ -180,49 +189,54 @@ is judged only by signoff's last line, and only `SIGNOFF PASS` is signed off.
 ## Benches
 
 Sign-off benches, run by `signoff` at every corner that a row asks for. The
-CPU column is the time of each run in the CI run of commit f043762 (a fresh
-clone, `bash .ci/run` with an empty HOME, 8 runs side by side on 8 cores, each
-holding one core), read from the start and end of each run's files. Every
-run simulates the extracted comparator.
+CPU column is ngspice's own analysis CPU of each run in the CI run of commit
+418f9de (a fresh clone, `bash .ci/run` with an empty HOME, 8 runs side by
+side on 8 cores), as `make cpu` prints it at the end of CI. Every run
+simulates the extracted comparator.
 
 | Bench | Deck and measurement | What it does | CPU a run |
 |---|---|---|---|
-| convert | `benches/convert.sp`, `scripts/convert.tcl` | twelve conversions of the whole slice at {fs}: inputs 1/16 LSB and 1.5 LSB inside full scale and 0.4 mV above transitions at several bits; code error, margin and power | 10.6 to 11.2 min, 6.7 min at 30 MS/s |
-| wakeup | `benches/wakeup.sp`, `scripts/wakeup.tcl` | reset, a slow ramp through the 128 calibration cycles, 1 us power-down, wake; missing codes and both ready counts | 50 min |
+| convert | `benches/convert.sp`, `scripts/convert.tcl` | twelve conversions of the whole slice at {fs}: inputs 1/16 LSB and 1.5 LSB inside full scale and 0.4 mV above transitions at several bits; code error, margin and power | 7.0 min at tt, 3.0 and 3.1 min at ss_cold and ss_hot (d_cosim), 7.1 min at ff_hot, 4.9 min at 30 MS/s |
+| wakeup | `benches/wakeup.sp`, `scripts/wakeup.tcl` | reset, a slow ramp through the 128 calibration cycles, 1 us power-down, wake; missing codes and both ready counts | 34.5 min |
 | standby | `benches/standby.sp`, `scripts/standby.tcl`, `scripts/standby_nodes.tcl` | three conversions, then 155 us of power-down at 70 C, the clock running through its first 5 us and last 10 us; largest 1 us average of the supply current, and the sar_logic gate nodes between 0.3 and 1.5 V at its end | 6.8 min |
-| offset | `benches/offset.sp`, `benches/slot_timing.spice`, `scripts/trip.tcl` | comparator and loop behind a stand-in of the cdac's own devices, with the slot pulses of the core at the corner; cold start from both C_cal plates at 0 V with the reset held through power-down; trip points at the ADC input with the loop frozen before calibration, after 128 cycles, and 16 and 32 cycles after a 100 us power-down | 1.5 to 2.6 min a sample, 2.1 min on average (167 min for all 80) |
-| trip | `benches/trip.sp`, `scripts/nominal_trip.tcl` | comparator behind the real cdac, loaded by the real sar_logic; MSB decisions on a slow ramp, each after the MSB wait that sar_logic makes at the corner; the nominal trip point | 1.2 to 1.6 min |
-| overload | `benches/overload.sp`, `scripts/overload.tcl` | as offset, without mismatch: 100 conversions at twice full scale, then the trip point; a walk of C_cal through the shorted decision's turnover with +1 and -1 LSB residues ahead of the short, referred to the ADC input by two ramps | 3.6 to 4.5 min |
-| loop | `benches/loop.sp`, `scripts/loop.tcl` | two whole cores (cdac, comparator, sar_logic) with C_cal set 10 mV off either way, six conversions each; conversions that stepped toward balance and the mean step | 4.3 to 6.2 min |
+| offset | `benches/offset.sp`, `benches/slot_timing.spice`, `scripts/trip.tcl` | comparator and loop behind a stand-in of the cdac's own devices, with the slot pulses of the core at the corner; cold start from both C_cal plates at 0 V with the reset held through power-down; trip points at the ADC input with the loop frozen before calibration, after 128 cycles, and 16 and 32 cycles after a 100 us power-down | 1.4 to 2.4 min a sample (152.9 min for all 80) |
+| trip | `benches/trip.sp`, `scripts/nominal_trip.tcl` | comparator behind the real cdac, loaded by the real sar_logic; MSB decisions on a slow ramp, each after the MSB wait that sar_logic makes at the corner; the nominal trip point | 0.7 to 1.2 min, and 0.7 to 1.0 min in `signoff/comparator.toml` |
+| overload | `benches/overload.sp`, `scripts/overload.tcl` | as offset, without mismatch: 100 conversions at twice full scale, then the trip point; a walk of C_cal through the shorted decision's turnover with +1 and -1 LSB residues ahead of the short, referred to the ADC input by two ramps | 3.2 to 3.9 min |
+| loop | `benches/loop.sp`, `scripts/loop.tcl` | two whole cores (cdac, comparator, sar_logic) with C_cal set 10 mV off either way, six conversions each; conversions that stepped toward balance and the mean step | 2.4 to 3.6 min |
 
 The whole slice costs about 25 s of CPU a conversion at tt with the sequencer
-as kit-cell transistors, and about 14 s with the sequencer in d_cosim, where
-ngspice also tightens trtol to 1. The wakeup record therefore runs the
-sequencer from its RTL through d_cosim (`spice/vicwakesar_cosim.spice`),
-while convert and standby keep its kit-cell transistors for timing and
-leakage. The whole-core decks step at 50 ps at most, because the StrongARM
+as kit-cell transistors, and about 14 s with the sequencer in d_cosim. The
+wakeup record therefore runs the sequencer from its RTL through d_cosim
+(`spice/vicwakesar_cosim.spice`), and so does convert at ss_cold and ss_hot,
+where every code and edge count matched the kit cells and the margins moved
+by at most 18 ps. convert keeps the kit cells at tt (the power row), at
+ff_hot and at 30 MS/s, where d_cosim moved one or two codes 1/32 LSB above a
+transition, and standby keeps them for leakage. d_cosim makes ngspice lower
+trtol to 1, which convert undoes with `xtrtol=7`, while the wakeup record
+keeps 1 through every conversion and 7 in the quiet stretch of each period.
+The whole-core decks step at 50 ps at most, because the StrongARM
 regenerates in about 100 ps at ff_hot and a 100 ps step resolved such
 decisions the wrong way (12 LSB of code error); the wakeup record keeps
-200 ps with trtol at 1 at tt. Wakeup, standby and trip use the KLU solver,
-which gave exactly the same codes, counts, standby current and trip decisions
-as Sparse 1.3 for about two thirds of the CPU. Convert and loop keep Sparse
-1.3, because KLU changed one convert code at tt and at ff_hot and lost the
-operating point at ss_cold (convert) and ss_hot (loop). Every deck keeps the
-default reltol. The standby record holds the clock low through 140 us of its
-power-down.
+200 ps at tt. Wakeup, standby and trip use the KLU solver, which gave exactly
+the same codes, counts, standby current and trip decisions as Sparse 1.3 for
+about two thirds of the CPU. Convert and loop keep Sparse 1.3, because KLU
+changed one convert code at tt and at ff_hot and lost the operating point at
+ss_cold (convert) and ss_hot (loop). Every deck keeps the default reltol.
+The standby record holds the clock low through 140 us of its power-down.
 
-The CI run of commit f043762 took about 62 minutes of wall time and about
-320 CPU-minutes in the slice's simulations, with 10 more in its fault run. That is far over the plan's
-budget of 180 CPU-minutes, and the wakeup record alone is over the 45 minutes
-that one run may take. The extracted comparator roughly doubled the cost of
-every bench against the schematic with 1 to 2 fF wire estimates (offset 67 s
-a sample, convert 7.4 to 8.3 min, wakeup 33 min in the CI run of commit
-0960994). Hand runs of cheaper solver settings (``doc/failures.rst``) found
-that every change to the numerics of the offset deck's calibration cycles
-moves its worst samples by a grid step. A wakeup deck that relaxes trtol
-between conversions saved 10 % of its Newton iterations with every code and
-count unchanged, on the old comparator; it is not merged. See
-`signoff/pending`.
+The CI run of commit 418f9de took 48 minutes of wall time and about 259
+CPU-minutes of analysis, 6.3 of them in its fault run. That is over the
+plan's budget of 180 CPU-minutes, and a machine of 2 cores would need about
+130 minutes. The offset deck alone takes 153 CPU-minutes. Its calibrated
+figures move by up to 1.5 mV under a change that does nothing to the circuit
+(see Results), so cheaper numerics for it can only be judged by the worst and
+the spread of each corner's samples, not sample by sample, and the deck is
+unchanged. Earlier README tables gave the wall time of each run, read from
+its files. In this run that measure sums to 262.5 minutes, within 2 % of the
+analysis CPU, against about 320 in the CI run of commit f043762. About 18
+minutes of that fall are the savings in convert, loop and wakeup, judged by
+their Newton iterations and time points, and the rest is the load of the
+machine. See `signoff/pending`.
 
 Block benches, run by hand while designing (schematic, tt unless named; `make block` runs them at any corner):
 
