@@ -368,7 +368,11 @@ sar_logic's on 7f34718 and, for its calibration window, e7219f6.
    * - sar_logic, ``sar_logic_tb``
      - Every check passes. The calibration latch window shrinks to 1.51 ns
        at ff_hot_lv and 1.59 ns at ss_rc_low, because the resistor corner is
-       fast while the logic is slow.
+       fast while the logic is slow. At ss_rc_low the slice does not
+       calibrate. The slot decision comes after this window, which the fast
+       resistors shorten, so C_cal never steps while caldone still counts
+       toward ready. Sign-off judges only the locked corners, where resistors
+       follow transistors.
    * - sequencer
      - Not run at crossed corners: its only bench is the RTL check.
    * - C_cal of two 26 um MIMs a side, ``sar_logic_vcmt`` and

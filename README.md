@@ -40,6 +40,12 @@ change to the netlists changes the draw, so samples of different commits are
 not comparable one by one. The model rows have no model yet.
 `signoff/pending` lists every row that is not met.
 
+At ss_rc_low (slow transistors with low resistors and capacitors, 1.62 V,
+70 C) the slice does not calibrate. The slot decision comes after the
+calibration window, which the fast resistors shorten, so C_cal never steps
+while caldone still counts toward ready. Sign-off covers only the locked
+corners, where the resistors follow the transistors.
+
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
 | rate (margin to the next clk rise) | at least 5 ns | 14.17 ns | 2.70 ns | 3.77 ns | 20.06 ns | extracted comparator, convert | missed at ss_cold and ss_hot |
