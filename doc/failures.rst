@@ -924,3 +924,19 @@ slot, kept every code and C_cal within 2.3 uV over the first 1000 ns for
 18 % fewer iterations, but no full record of it was finished. Each stop
 costs a breakpoint, so such a table of phases moves the done edge by up to
 8.6 ps.
+
+Time-outs on a slower machine
+-----------------------------
+
+The CI run of commit 0ebf833 (a fresh clone with an empty HOME, 8 runs side
+by side on 8 cores) took 94 minutes of wall time and more than 525
+CPU-minutes, about twice the CPU of the CI run of 418f9de on the same
+decks. Its overload run at ss_cold was still running at its 14-minute
+time-out, which failed the sign-off. Alone on the same machine that run took
+6.6 CPU-minutes and gave the same figures as the CI run of 418f9de (0.178 mV
+overload, 0.018 mV split), so the load of the other runs more than doubles
+its CPU. The time-outs are now at least three times the largest CPU a run
+in the loaded run of 0ebf833 (convert 14.5, wakeup 78.8, offset 4.8, trip
+3.1, overload 13.3 outside ss_cold, loop 11.8 minutes). Overload's is 45
+minutes, because its CPU at ss_cold under that load is known only to exceed
+14 minutes.
