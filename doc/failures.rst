@@ -937,6 +937,7 @@ time-out, which failed the sign-off. Alone on the same machine that run took
 overload, 0.018 mV split), so the load of the other runs more than doubles
 its CPU. The time-outs are now at least three times the largest CPU a run
 in the loaded run of 0ebf833 (convert 14.5, wakeup 78.8, offset 4.8, trip
-3.1, overload 13.3 outside ss_cold, loop 11.8 minutes). Overload's is 45
-minutes, because its CPU at ss_cold under that load is known only to exceed
-14 minutes.
+3.1, overload 13.3 outside ss_cold, loop 11.8 minutes) and in the CI run
+of ffc02b8 on the same machine (convert 15.1, wakeup 83.5, offset 5.8,
+overload 10.9 at ss_cold). Overload's is 45 minutes, because its CPU at
+ss_cold in the first of those runs is known only to exceed 14 minutes.

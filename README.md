@@ -244,11 +244,11 @@ minutes of that fall are the savings in convert, loop and wakeup, judged by
 their Newton iterations and time points, and the rest is the load of the
 machine. See `signoff/pending`.
 
-The CI run of commit 0ebf833 on a slower machine of 8 cores took 94 minutes
-of wall time and more than 525 CPU-minutes, 79 of them in the wakeup record.
-Each bench's time-out is at least three times its largest CPU a run there.
-The overload run at ss_cold was stopped there at 14 minutes, so overload's
-time-out is 45 minutes.
+The CI run of commit ffc02b8 on a slower machine of 8 cores took 98 minutes
+of wall time and 608 CPU-minutes, 84 of them in the wakeup record and 361 in
+offset, with the same figures as above. Each bench's time-out is at least
+three times its largest CPU a run in that run and in the CI run of 0ebf833
+on the same machine (`doc/failures.rst`).
 
 Block benches, run by hand while designing (schematic, tt unless named; `make block` runs them at any corner):
 
