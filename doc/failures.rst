@@ -932,8 +932,9 @@ The CI run of commit 0ebf833 (a fresh clone with an empty HOME, 8 runs side
 by side on 8 cores) took 94 minutes of wall time and more than 525
 CPU-minutes, about twice the CPU of the CI run of 418f9de on the same
 decks. Its overload run at ss_cold was still running at its 14-minute
-time-out, which failed the sign-off. Alone on the same machine that run took
-6.6 CPU-minutes and gave the same figures as the CI run of 418f9de (0.178 mV
+time-out, which failed the sign-off. Alone on the same machine (``signoff
+sim`` on commit 0ebf833, extracted comparator) that run took 6.6
+CPU-minutes and gave the same figures as the CI run of 418f9de (0.178 mV
 overload, 0.018 mV split), so the load of the other runs more than doubles
 its CPU. The time-outs are now at least three times the largest CPU a run
 in the loaded run of 0ebf833 (convert 14.5, wakeup 78.8, offset 4.8, trip

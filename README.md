@@ -244,11 +244,15 @@ minutes of that fall are the savings in convert, loop and wakeup, judged by
 their Newton iterations and time points, and the rest is the load of the
 machine. See `signoff/pending`.
 
-The CI run of commit ffc02b8 on a slower machine of 8 cores took 98 minutes
-of wall time and 608 CPU-minutes, 84 of them in the wakeup record and 361 in
-offset, with the same figures as above. Each bench's time-out is at least
-three times its largest CPU a run in that run and in the CI run of 0ebf833
-on the same machine (`doc/failures.rst`).
+On a slower machine of 8 cores the same decks take about twice the CPU,
+with the same figures as above. The CI run of commit f95710a there took 81
+minutes of wall time and 514 CPU-minutes: convert 8.2 to 18.9 min a run,
+wakeup 72.1, standby 14.1, offset 2.1 to 5.8, trip 1.2 to 1.8 (1.1 to 1.5
+in `signoff/comparator.toml`), overload 5.6 to 6.8 and loop 3.1 to 6.6. The
+CI run of ffc02b8 on that machine took 98 minutes and 608 CPU-minutes. The
+time-outs are at least three times the largest CPU a run of the CI runs of
+0ebf833 and ffc02b8 (`doc/failures.rst`), except convert's 48 minutes, which
+is 2.5 times its 18.9-minute run in the run of f95710a.
 
 Block benches, run by hand while designing (schematic, tt unless named; `make block` runs them at any corner):
 
