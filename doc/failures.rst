@@ -942,3 +942,6 @@ in the loaded run of 0ebf833 (convert 14.5, wakeup 78.8, offset 4.8, trip
 of ffc02b8 on the same machine (convert 15.1, wakeup 83.5, offset 5.8,
 overload 10.9 at ss_cold). Overload's is 45 minutes, because its CPU at
 ss_cold in the first of those runs is known only to exceed 14 minutes.
+In the CI run of f95710a on that machine one convert run took 18.9
+CPU-minutes, more than a third of its 48-minute time-out, so convert's
+time-out is now 60 minutes.

@@ -251,8 +251,8 @@ wakeup 72.1, standby 14.1, offset 2.1 to 5.8, trip 1.2 to 1.8 (1.1 to 1.5
 in `signoff/comparator.toml`), overload 5.6 to 6.8 and loop 3.1 to 6.6. The
 CI run of ffc02b8 on that machine took 98 minutes and 608 CPU-minutes. The
 time-outs are at least three times the largest CPU a run of the CI runs of
-0ebf833 and ffc02b8 (`doc/failures.rst`), except convert's 48 minutes, which
-is 2.5 times its 18.9-minute run in the run of f95710a.
+0ebf833, ffc02b8 and f95710a (`doc/failures.rst`); convert's is 60 minutes
+for its 18.9-minute run in the run of f95710a.
 
 Block benches, run by hand while designing (schematic, tt unless named; `make block` runs them at any corner):
 
