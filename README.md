@@ -30,9 +30,9 @@ its section 3.5.1.
 
 The figures below come from ngspice 45, run by the CI run of commit 418f9de
 on 2026-12-21 (a fresh clone, `bash .ci/run` with an empty HOME) at the four
-locked corners. The slice simulates the drawn comparator, extracted with
-capacitance only from `layout/comparator.tcl`, and the schematic netlists of
-the cdac, sar_logic and the sequencer's kit cells (the sequencer's RTL
+locked corners. The CI run of commit df8c061 gave every one of them again.
+The slice simulates the drawn comparator, extracted with capacitance only
+from `layout/comparator.tcl`, and the schematic netlists of the cdac, sar_logic and the sequencer's kit cells (the sequencer's RTL
 through d_cosim in wakeup and in convert at ss_cold and ss_hot). The drawn comparator is
 also checked on its own (DRC, LVS, extraction, its trip row) by `signoff run
 signoff/comparator.toml`. The mismatch rows draw 20 samples a corner, and a
@@ -196,19 +196,19 @@ is judged only by signoff's last line, and only `SIGNOFF PASS` is signed off.
 
 Sign-off benches, run by `signoff` at every corner that a row asks for. The
 CPU column is ngspice's own analysis CPU of each run in the CI run of commit
-418f9de (a fresh clone, `bash .ci/run` with an empty HOME, 8 runs side by
+df8c061 (a fresh clone, `bash .ci/run` with an empty HOME, 8 runs side by
 side on 8 cores), as `make cpu` prints it at the end of CI. Every run
 simulates the extracted comparator.
 
 | Bench | Deck and measurement | What it does | CPU a run |
 |---|---|---|---|
-| convert | `benches/convert.sp`, `scripts/convert.tcl` | twelve conversions of the whole slice at {fs}: inputs 1/16 LSB and 1.5 LSB inside full scale and 0.4 mV above transitions at several bits; code error, margin and power | 7.0 min at tt, 3.0 and 3.1 min at ss_cold and ss_hot (d_cosim), 7.1 min at ff_hot, 4.9 min at 30 MS/s |
-| wakeup | `benches/wakeup.sp`, `scripts/wakeup.tcl` | reset, a slow ramp through the 128 calibration cycles, 1 us power-down, wake; missing codes and both ready counts | 34.5 min |
-| standby | `benches/standby.sp`, `scripts/standby.tcl`, `scripts/standby_nodes.tcl` | three conversions, then 155 us of power-down at 70 C, the clock running through its first 5 us and last 10 us; largest 1 us average of the supply current, and the sar_logic gate nodes between 0.3 and 1.5 V at its end | 6.8 min |
-| offset | `benches/offset.sp`, `benches/slot_timing.spice`, `scripts/trip.tcl` | comparator and loop behind a stand-in of the cdac's own devices, with the slot pulses of the core at the corner; cold start from both C_cal plates at 0 V with the reset held through power-down; trip points at the ADC input with the loop frozen before calibration, after 128 cycles, and 16 and 32 cycles after a 100 us power-down | 1.4 to 2.4 min a sample (152.9 min for all 80) |
-| trip | `benches/trip.sp`, `scripts/nominal_trip.tcl` | comparator behind the real cdac, loaded by the real sar_logic; MSB decisions on a slow ramp, each after the MSB wait that sar_logic makes at the corner; the nominal trip point | 0.7 to 1.2 min, and 0.7 to 1.0 min in `signoff/comparator.toml` |
-| overload | `benches/overload.sp`, `scripts/overload.tcl` | as offset, without mismatch: 100 conversions at twice full scale, then the trip point; a walk of C_cal through the shorted decision's turnover with +1 and -1 LSB residues ahead of the short, referred to the ADC input by two ramps | 3.2 to 3.9 min |
-| loop | `benches/loop.sp`, `scripts/loop.tcl` | two whole cores (cdac, comparator, sar_logic) with C_cal set 10 mV off either way, six conversions each; conversions that stepped toward balance and the mean step | 2.4 to 3.6 min |
+| convert | `benches/convert.sp`, `scripts/convert.tcl` | twelve conversions of the whole slice at {fs}: inputs 1/16 LSB and 1.5 LSB inside full scale and 0.4 mV above transitions at several bits; code error, margin and power | 4.6 min at tt, 1.9 and 1.6 min at ss_cold and ss_hot (d_cosim), 5.1 min at ff_hot, 4.3 min at 30 MS/s |
+| wakeup | `benches/wakeup.sp`, `scripts/wakeup.tcl` | reset, a slow ramp through the 128 calibration cycles, 1 us power-down, wake; missing codes and both ready counts | 23.6 min |
+| standby | `benches/standby.sp`, `scripts/standby.tcl`, `scripts/standby_nodes.tcl` | three conversions, then 155 us of power-down at 70 C, the clock running through its first 5 us and last 10 us; largest 1 us average of the supply current, and the sar_logic gate nodes between 0.3 and 1.5 V at its end | 4.3 min |
+| offset | `benches/offset.sp`, `benches/slot_timing.spice`, `scripts/trip.tcl` | comparator and loop behind a stand-in of the cdac's own devices, with the slot pulses of the core at the corner; cold start from both C_cal plates at 0 V with the reset held through power-down; trip points at the ADC input with the loop frozen before calibration, after 128 cycles, and 16 and 32 cycles after a 100 us power-down | 1.2 to 1.7 min a sample (109.1 min for all 80) |
+| trip | `benches/trip.sp`, `scripts/nominal_trip.tcl` | comparator behind the real cdac, loaded by the real sar_logic; MSB decisions on a slow ramp, each after the MSB wait that sar_logic makes at the corner; the nominal trip point | 0.5 to 0.7 min, and 0.5 to 0.7 min in `signoff/comparator.toml` |
+| overload | `benches/overload.sp`, `scripts/overload.tcl` | as offset, without mismatch: 100 conversions at twice full scale, then the trip point; a walk of C_cal through the shorted decision's turnover with +1 and -1 LSB residues ahead of the short, referred to the ADC input by two ramps | 2.6 to 3.1 min |
+| loop | `benches/loop.sp`, `scripts/loop.tcl` | two whole cores (cdac, comparator, sar_logic) with C_cal set 10 mV off either way, six conversions each; conversions that stepped toward balance and the mean step | 1.9 to 3.8 min |
 
 The whole slice costs about 25 s of CPU a conversion at tt with the sequencer
 as kit-cell transistors, and about 14 s with the sequencer in d_cosim. The
@@ -229,6 +229,11 @@ about two thirds of the CPU. Convert and loop keep Sparse 1.3, because KLU
 changed one convert code at tt and at ff_hot and lost the operating point at
 ss_cold (convert) and ss_hot (loop). Every deck keeps the default reltol.
 The standby record holds the clock low through 140 us of its power-down.
+
+The CI run of commit df8c061 took 29 minutes of wall time and 185.4
+CPU-minutes of analysis, 4.0 of them in its fault run, with the same figures
+as the CI run of 418f9de in Results. That is still over the plan's budget of
+180 CPU-minutes. Its longest run, the wakeup record, took 23.6 minutes.
 
 The CI run of commit 418f9de took 48 minutes of wall time and about 259
 CPU-minutes of analysis, 6.3 of them in its fault run. That is over the
