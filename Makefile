@@ -101,7 +101,7 @@ cal-sweep: netlists
 
 # every configuration in signoff/, each judged by its own last line
 signoff: all
-	status=0; for config in signoff/vicwakesar.toml signoff/comparator.toml; do \
+	status=0; for config in signoff/vicwakesar.toml signoff/comparator.toml signoff/crossed.toml; do \
 	    signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -110,7 +110,7 @@ pending:
 
 # analysis CPU of every sign-off run, from the rusage line of each deck
 cpu:
-	tclsh scripts/cpu_report.tcl build/signoff/vicwakesar build/signoff/comparator
+	tclsh scripts/cpu_report.tcl build/signoff/vicwakesar build/signoff/comparator build/signoff/crossed
 
 ci: all check-rtl test pending signoff cpu
 

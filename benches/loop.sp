@@ -26,6 +26,9 @@
 .param imbalance={offset/gain} common={0.246*vdd}
 .ic v(xplus.xcore.xcmp.calp)={common - imbalance/2} v(xplus.xcore.xcmp.caln)={common + imbalance/2}
 .ic v(xminus.xcore.xcmp.calp)={common + imbalance/2} v(xminus.xcore.xcmp.caln)={common - imbalance/2}
+* held is bistable without a reset: a slice that has never seen a reset in
+* power-down starts with it low, or clr would clear C_cal in conversion 1
+.ic v(xplus.xcore.xlogic.held)=0 v(xminus.xcore.xlogic.held)=0
 
 * differential inputs in volts, one per conversion, clear of codes 0 and 63
 .param in1=0.0004 in2=0.2004 in3=-0.0996 in4=0.0504 in5=0.1379 in6=-0.1871

@@ -100,7 +100,7 @@ con outn 0 5f
 
 .control
 save vdd clk pd rst_n outp outn tsw trk b5 b4 b3 b2 b1 b0 latch cal share clr d5 d4 d3 d2 d1 d0 done caldone eoc clkg vdd#branch
-set internal = ( enable enable_n clkg_n tracked tracked_n trk_n conv_n conv valid_n valid outn_n trial4_n trial4 arm3_n arm3 trial3_n trial3 arm2_n arm2 trial2_n trial2 arm1_n arm1 trial1_n trial1 arm0_n arm0 trial0_n trial0 arm_last_n arm_last decided_n decided slot_n slot keep5 keep4 keep3 keep2 keep1 keep0 bit5_n bit4_n bit3_n bit2_n bit1_n bit0_n settle strobe_n fire_n fire expire_n expire cal_end finish_ramp finish finish_n ended resolved_n resolved reset_free share_go_n eoc_n caldone_n reset hold_n held held_n vcmt_ramp vcmt_low vcmt_ok awake_reset ending_n ending release_n keep_n keep xsettle.go_n xsettle.ramp xsettle.extra xsettle.later xvcmt_up.drive_n )
+set internal = ( enable enable_n clkg_n tracked tracked_n trk_n conv_n conv valid_n valid outn_n trial4_n trial4 arm3_n arm3 trial3_n trial3 arm2_n arm2 trial2_n trial2 arm1_n arm1 trial1_n trial1 arm0_n arm0 trial0_n trial0 arm_last_n arm_last decided_n decided slot_n slot keep5 keep4 keep3 keep2 keep1 keep0 bit5_n bit4_n bit3_n bit2_n bit1_n bit0_n settle strobe_n fire_n fire lapse_n lapse expire_n expire stop_n cal_end finish_ramp finish finish_n ended resolved_n resolved reset_free share_go_n eoc_n caldone_n reset hold_n held held_n vcmt_ramp vcmt_low vcmt_ok awake_reset ending_n ending release_n keep_n keep xsettle.go_n xsettle.ramp xsettle.extra xsettle.later xvcmt_up.drive_n )
 foreach n $internal
   save xdut.$n
 end
@@ -214,6 +214,10 @@ meas tran tcal5 when v(cal)=$half rise=1 td=267n
 meas tran teoc5 when v(eoc)=$half rise=1 td=267n
 meas tran tr6 when v(clk)=$half rise=7
 meas tran resolved5_v max v(xdut.resolved) from=267n to=305n
+meas tran tl5 when v(latch)=$half rise=7 td=267n
+meas tran tlf5 when v(latch)=$half fall=7 td=267n
+let timeout_window_ns = (tlf5 - tl5)*1e9
+echo "timeout_window_ns = $&timeout_window_ns"
 let slot_unresolved_ns = (teoc5 - tcal5)*1e9
 let margin_unresolved_ns = (tr6 - teoc5)*1e9
 echo "slot_unresolved_ns = $&slot_unresolved_ns"
