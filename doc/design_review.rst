@@ -341,10 +341,13 @@ Each block's shortest bench was run once at crossings of the locked ranges:
 ss_cold_hv (ss, 1.98 V, -10 C, high passives), ff_hot_lv (ff, 1.62 V, 70 C,
 low passives), ss_rc_low (ss, 1.62 V, 70 C, low passives), ff_rc_high (ff,
 1.98 V, 70 C, high passives) and, for the cdac, ff_cold (ff, 1.98 V, -10 C).
-They are defined in ``scripts/block.tcl`` and run with ``make block``. All
-figures are schematic, from hand runs on 2026-12-20: the cdac's on commit
-361404e, the comparator's on 8493d03 (before the drawing resized it), and
-sar_logic's on 7f34718 and, for its calibration window, e7219f6.
+They are defined in ``scripts/block.tcl`` and run with ``make block``. The
+figures of the block benches are schematic, from hand runs on 2026-12-20:
+the cdac's on commit 361404e, the comparator's on 8493d03 (before the
+drawing resized it), and sar_logic's on 7f34718 and, for its calibration
+window, e7219f6, unless a row names another run. The whole core's loop deck
+was run by hand with each crossing's models in place of the locked corner's
+in the deck that ``signoff sim`` writes.
 
 .. list-table::
    :header-rows: 1
@@ -366,13 +369,34 @@ sar_logic's on 7f34718 and, for its calibration window, e7219f6.
        the fast corners keep only 0.62 (ff_rc_high) to 0.81 (ff_hot_lv) of
        the aux gain, which the held reset of case 22 avoids. Nothing failed.
    * - sar_logic, ``sar_logic_tb``
-     - Every check passes. The calibration latch window shrinks to 1.51 ns
-       at ff_hot_lv and 1.59 ns at ss_rc_low, because the resistor corner is
-       fast while the logic is slow. At ss_rc_low the slice does not
-       calibrate. The slot decision comes after this window, which the fast
-       resistors shorten, so C_cal never steps while caldone still counts
-       toward ready. Sign-off judges only the locked corners, where resistors
-       follow transistors.
+     - Every check passed. The calibration latch window, then set by a
+       res_high_po and MIM timer alone, shrank to 1.51 ns at ff_hot_lv and
+       1.59 ns at ss_rc_low, because the resistor corner is fast while the
+       logic is slow. The row of the whole core below shows what followed.
+   * - whole core, ``loop`` deck by hand (extracted comparator, schematic
+       cdac and sar_logic), commit c01aaf3 on 2026-12-22
+     - Failed at ss_rc_low: the decision came 2.31 ns after the slot latch
+       rose, 0.44 ns after the 1.89 ns window had closed, and 2 of 12
+       conversions stepped C_cal, by 0.08 mV. 12 of 12 at ff_hot_lv and at
+       the locked corners.
+   * - sar_logic with the slot latch ended on the resolved decision,
+       ``sar_logic_tb``, netlists of commit 13c81b6 on 2026-12-22
+     - Every check passes at the locked corners and at ss_rc_low, ff_hot_lv,
+       ss_cold_hv and ff_rc_high. A decision that never resolves ends at the
+       timer 2.79 ns after the slot latch rises at tt, 4.47 ns at ss_cold,
+       4.79 ns at ss_hot, 1.98 ns at ff_hot, 3.70 ns at ss_rc_low, 2.56 ns at
+       ff_hot_lv, 3.08 ns at ss_cold_hv and 2.68 ns at ff_rc_high, and the
+       conversion then ends 18.5 to 26.8 ns before the next clock rise with
+       the stand-in comparator.
+   * - whole core, ``loop`` deck by hand, netlists of commit 13c81b6 on
+       2026-12-22
+     - 12 of 12 conversions step C_cal toward balance at the four locked
+       corners and at ss_rc_low, ff_hot_lv, ss_cold_hv and ff_rc_high; the
+       slot latch falls 1.0 ns before the timer at ss_rc_low, 0.52 ns at
+       ff_hot_lv, 0.46 ns at ff_hot and up to 1.77 ns at ss_hot. The deck
+       refers steps to the ADC input with the figures of the locked corner
+       of the same supply, so only the count is a result at the crossings.
+       ss_rc_low is kept as a row in ``signoff/crossed.toml``.
    * - sequencer
      - Not run at crossed corners: its only bench is the RTL check.
    * - C_cal of two 26 um MIMs a side, ``sar_logic_vcmt`` and

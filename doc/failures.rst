@@ -945,3 +945,56 @@ ss_cold in the first of those runs is known only to exceed 14 minutes.
 In the CI run of f95710a on that machine one convert run took 18.9
 CPU-minutes, more than a third of its 48-minute time-out, so convert's
 time-out is now 60 minutes.
+
+Slot latch fell before the decision at ss_rc_low
+------------------------------------------------
+
+A timer alone ended the slot latch: a res_high_po and MIM delay from fire
+(30 um into 5 um a side), 1.89 ns of latch at ss_rc_low (ss, 1.62 V, 70 C,
+low resistors and capacitors) against 3.26 ns at ss_cold. The comparator
+fires after its own res_high_po and MIM replica, which the fast passives
+shorten, but then regenerates at the speed of its slow transistors. In the
+loop deck at ss_rc_low (extracted comparator, by hand on commit c01aaf3) it
+decided 2.31 ns after the slot latch rose, 0.44 ns after the latch had
+fallen, so C_s was charged only part way and share never followed a
+resolved decision: 2 of 12 conversions stepped, by 0.08 mV. The slot latch
+now falls once the decision has resolved (resolved_n on a fourth input of
+the strobe gate, and cal_end on resolved or the timer), and the timer only
+bounds a decision that never resolves. A longer RC alone (50 um) gave a
+2.68 ns timer at ss_rc_low and 4.78 ns at ss_cold, and the 3.3 ns that
+ss_rc_low needs would have left an unresolved slot at ss_cold ending about
+0.5 ns before the next clock edge. The timer is now a 10 um RC stage, for
+the part of the decision that follows the passives, and a 1.3 um
+long-channel NMOS into a 5 um MIM, for the part that follows the
+transistors: 3.70 ns at ss_rc_low, 4.47 ns at ss_cold, 4.79 ns at ss_hot,
+2.56 ns at ff_hot_lv and 1.98 ns at ff_hot (``benches/sar_logic_tb.sp``).
+An NMOS stage of 1 um left only 0.09 ns between a resolved end and the
+timer at ff_hot_lv, where the supply slows the StrongARM more than the
+timer.
+
+The resolved path first cost margin. With the flag at minimum size and the
+latch gate's NMOS at 1.68, latch fell 0.64 ns after valid at ss_hot, and
+convert's margin fell from 3.77 to 3.24 ns at ss_hot and from 2.70 to
+2.59 ns at ss_cold. An OAI latch gate driven by resolved itself slowed
+every bit cycle with its added drain capacitance (2.19 and 2.84 ns). The
+flag's stack and output are now three times wider, so resolved_n falls
+0.09 ns after valid at ss_hot, and the latch gate's NMOS is 3.36, so every
+latch falls sooner after settle or strobe_n: convert's margin is 3.18 ns at
+ss_cold and 3.89 ns at ss_hot (``signoff sim`` on the netlists of commit
+13c81b6; 2.78 and 3.38 ns with the NMOS at 1.68, 3.06 and 3.77 ns at
+2.52). With the loop deck by hand on the extracted comparator, every
+conversion steps C_cal toward balance at the four locked corners and at
+ss_rc_low, ff_hot_lv, ss_cold_hv and ff_rc_high, and at each of these but
+tt, whose run saved no slot timing, a resolved decision ends the slot latch
+0.46 ns (ff_hot) to 1.77 ns (ss_hot) before the timer would.
+
+Loop deck started with held high
+--------------------------------
+
+The loop deck runs without a reset, since one would clear C_cal, and held
+is bistable without one. With a first cut of the slot logic above, the operating point at
+ff_hot_lv came out with held high, so clr stayed high until the first eoc
+and cleared nine tenths of the C_cal imbalance in conversion 1: 7 of 12
+conversions stepped the right way. The deck now starts held low by .ic, as
+``benches/sar_logic_tb.sp`` does, the state of a slice that has never seen
+a reset in power-down.

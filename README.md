@@ -28,9 +28,9 @@ its section 3.5.1.
 
 ## Results
 
-The figures below come from ngspice 45, run by the CI run of commit 418f9de
-on 2026-12-21 (a fresh clone, `bash .ci/run` with an empty HOME) at the four
-locked corners. The CI run of commit df8c061 gave every one of them again.
+The figures below come from ngspice 45, run by the CI run of commit 13c81b6
+on 2026-12-22 (a fresh clone, `bash .ci/run` with an empty HOME) at the four
+locked corners.
 The slice simulates the drawn comparator, extracted with capacitance only
 from `layout/comparator.tcl`, and the schematic netlists of the cdac, sar_logic and the sequencer's kit cells (the sequencer's RTL
 through d_cosim in wakeup and in convert at ss_cold and ss_hot). The drawn comparator is
@@ -40,32 +40,36 @@ change to the netlists changes the draw, so samples of different commits are
 not comparable one by one. The model rows have no model yet.
 `signoff/pending` lists every row that is not met.
 
-At ss_rc_low (slow transistors with low resistors and capacitors, 1.62 V,
-70 C) the slice does not calibrate. The slot decision comes after the
-calibration window, which the fast resistors shorten, so C_cal never steps
-while caldone still counts toward ready. Sign-off covers only the locked
-corners, where the resistors follow the transistors.
+Sign-off also holds the whole core's offset loop at one crossing of the
+locked ranges, ss_rc_low (slow transistors with low resistors and
+capacitors, 1.62 V, 70 C), in `signoff/crossed.toml`. There the comparator
+fires early, after its res_high_po and MIM replica, but regenerates slowly,
+so the slot latch ends on the resolved decision, and a timer that follows
+both the passives and the transistors bounds only a decision that never
+resolves (`doc/failures.rst`, `doc/design_review.rst`). In the CI run of commit
+13c81b6 all 12 conversions of the loop deck stepped C_cal toward balance
+there.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
-| rate (margin to the next clk rise) | at least 5 ns | 14.17 ns | 2.70 ns | 3.77 ns | 20.06 ns | extracted comparator, convert | missed at ss_cold and ss_hot |
+| rate (margin to the next clk rise) | at least 5 ns | 14.56 ns | 3.18 ns | 3.89 ns | 20.36 ns | extracted comparator, convert | missed at ss_cold and ss_hot |
 | function (code error) | at most 1 LSB | 1 | 1 | 1 | 1 | extracted comparator, convert | met |
-| power | at most 0.7 mW | 0.657 mW | | | | extracted comparator, convert | met |
+| power | at most 0.7 mW | 0.664 mW | | | | extracted comparator, convert | met |
 | trip (own row) | at most 2 mV | 1.754 mV | 1.254 mV | 1.754 mV | 3.754 mV | extracted comparator, trip | missed at ff_hot |
-| overload (own row) | at most 3.1 mV | 0.542 mV | 0.178 mV | 0.542 mV | 0.186 mV | extracted comparator, overload | met |
-| residue_split (own row) | at most 0.3 mV | 0.050 mV | 0.018 mV | 0.028 mV | 0.020 mV | extracted comparator, overload | met |
+| overload (own row) | at most 3.1 mV | 0.906 mV | 0.178 mV | 0.178 mV | 0.906 mV | extracted comparator, overload | met |
+| residue_split (own row) | at most 0.3 mV | 0.014 mV | 0.120 mV | 0.063 mV | 0.022 mV | extracted comparator, overload | met |
 | loop_steps (own row) | 12 of 12 | 12 | 12 | 12 | 12 | extracted comparator, loop | met |
-| loop_step (own row) | 0.3 to 0.7 mV | 0.474 mV | 0.385 mV | 0.411 mV | 0.639 mV | extracted comparator, loop | met |
-| wake_offset, 20 samples | at most 3.1 mV | 1.25 mV | 1.75 mV | 1.25 mV | 2.25 mV | extracted comparator, offset | met |
-| cold_offset, 20 samples | at most 3.1 mV | 1.25 mV | 1.25 mV | 1.25 mV | 2.75 mV | extracted comparator, offset | met |
+| loop_step (own row) | 0.3 to 0.7 mV | 0.483 mV | 0.379 mV | 0.419 mV | 0.664 mV | extracted comparator, loop | met |
+| wake_offset, 20 samples | at most 3.1 mV | 1.25 mV | 1.25 mV | 1.25 mV | 2.75 mV | extracted comparator, offset | met |
+| cold_offset, 20 samples | at most 3.1 mV | 1.25 mV | 0.75 mV | 1.25 mV | 2.25 mV | extracted comparator, offset | met |
 | uncal_offset, 20 samples (reported) | none | 13.2 mV worst | 15.6 mV | 13.2 mV | 18.0 mV | extracted comparator, offset | reported |
-| wake_16 (stretch) | at most 3.1 mV | 1.25 mV | 1.75 mV | 1.25 mV | 2.25 mV | extracted comparator, offset | met |
+| wake_16 (stretch) | at most 3.1 mV | 1.75 mV | 1.25 mV | 0.75 mV | 2.75 mV | extracted comparator, offset | met |
 | codes (missing codes on the slow ramp) | 0 | 0 | | | | extracted comparator, wakeup | met |
 | ready_reset | exactly 128 cycles | 128 | | | | extracted comparator, wakeup (sequencer in d_cosim) | met |
 | ready_wake | exactly 32 cycles | 32 | | | | extracted comparator, wakeup (sequencer in d_cosim) | met |
 | standby | at most 1 uA | 0.042 uA | | | | extracted comparator, standby at 70 C | met |
 | standby_nodes (own row) | 0 nodes | 0 | | | | standby at 70 C | met |
-| rate_30 (stretch) | at least 5 ns | 1.65 ns | | | | extracted comparator, convert at 30 MS/s | missed |
+| rate_30 (stretch) | at least 5 ns | 2.07 ns | | | | extracted comparator, convert at 30 MS/s | missed |
 | dnl, sndr, agree | | not built | | | | model | pending |
 | sequencer_bench, sequencer_reset, flow_setup, flow_hold, flow_violations | | not built | | | | | pending |
 
@@ -154,7 +158,7 @@ clipped to 0 and 63.
 |---|---|---|
 | cdac | `xschem/cdac.sch` | 32-16-8-4-2-1 units and a termination unit of cap_mim_m3_1 a side, layout dummies, lvt bottom-plate sampling and reference switches, top-plate switches to vcmt |
 | comparator | `xschem/comparator.sch`, drawn in `layout/comparator.tcl` and simulated in the slice from its extraction | bias and vcmt generator, PMOS preamplifier with res_high_po loads and an auxiliary pair, PMOS StrongARM with two identical output buffers, fire delay from a replica of the preamplifier load, input short, offset loop with C_s and C_cal |
-| sar_logic | `xschem/sar_logic.sch` | latch clock gate, NOR valid detector, precharged shift register, C2MOS result latches, settle delay from a replica of a DAC reference switch, calibration slot timer, held reset for power-down with a replica of vcmt's charging, done and caldone; an estimated wire load on every net |
+| sar_logic | `xschem/sar_logic.sch` | latch clock gate, NOR valid detector, precharged shift register, C2MOS result latches, settle delay from a replica of a DAC reference switch, calibration slot that ends on the resolved decision, with a timer of an RC stage and a long-channel NMOS stage for one that never resolves, held reset for power-down with a replica of vcmt's charging, done and caldone; an estimated wire load on every net |
 | sequencer | `rtl/sequencer.sv` | owed-cycle counter, synthesized to sky130_fd_sc_hd by `flow/synth.ys` |
 | slice | `spice/vicwakesar.spice` | the four blocks wired together |
 
@@ -165,16 +169,17 @@ needs. It builds every netlist from source (xschem for the leaf cells, Yosys
 and `scripts/netlist_spice.tcl` for the sequencer, Icarus for the sequencer's
 d_cosim model, Magic for the comparator's GDS), runs the sequencer's Icarus
 check, runs the Tcl unit tests, prints `signoff/pending`, runs the
-whole sign-off of both configurations, `signoff/vicwakesar.toml` (the slice)
-and `signoff/comparator.toml` (the drawn comparator), and closes with the
-analysis CPU of every simulation that the sign-off ran.
+whole sign-off of the three configurations, `signoff/vicwakesar.toml` (the
+slice), `signoff/comparator.toml` (the drawn comparator) and
+`signoff/crossed.toml` (the slice's offset loop at ss_rc_low), and closes
+with the analysis CPU of every simulation that the sign-off ran.
 
 | Target | What it does |
 |---|---|
 | `make all` | netlists and the comparator's GDS in `build/` |
 | `make check-rtl` | short Icarus check of the sequencer |
 | `make test` | tcltest files under `tests/` |
-| `make signoff` | `signoff run` on both configurations |
+| `make signoff` | `signoff run` on the three configurations |
 | `make cpu` | analysis CPU of every sign-off run by bench, from the `rusage time` line that each deck prints (`scripts/cpu_report.tcl`) |
 | `make ci` | all of the above, in that order |
 | `make block BENCH=name CORNER=ss_cold` | one hand-run block bench at a locked or crossed corner (`scripts/block.tcl`) |
@@ -196,19 +201,19 @@ is judged only by signoff's last line, and only `SIGNOFF PASS` is signed off.
 
 Sign-off benches, run by `signoff` at every corner that a row asks for. The
 CPU column is ngspice's own analysis CPU of each run in the CI run of commit
-df8c061 (a fresh clone, `bash .ci/run` with an empty HOME, 8 runs side by
+13c81b6 (a fresh clone, `bash .ci/run` with an empty HOME, 8 runs side by
 side on 8 cores), as `make cpu` prints it at the end of CI. Every run
 simulates the extracted comparator.
 
 | Bench | Deck and measurement | What it does | CPU a run |
 |---|---|---|---|
-| convert | `benches/convert.sp`, `scripts/convert.tcl` | twelve conversions of the whole slice at {fs}: inputs 1/16 LSB and 1.5 LSB inside full scale and 0.4 mV above transitions at several bits; code error, margin and power | 4.6 min at tt, 1.9 and 1.6 min at ss_cold and ss_hot (d_cosim), 5.1 min at ff_hot, 4.3 min at 30 MS/s |
-| wakeup | `benches/wakeup.sp`, `scripts/wakeup.tcl` | reset, a slow ramp through the 128 calibration cycles, 1 us power-down, wake; missing codes and both ready counts | 23.6 min |
-| standby | `benches/standby.sp`, `scripts/standby.tcl`, `scripts/standby_nodes.tcl` | three conversions, then 155 us of power-down at 70 C, the clock running through its first 5 us and last 10 us; largest 1 us average of the supply current, and the sar_logic gate nodes between 0.3 and 1.5 V at its end | 4.3 min |
-| offset | `benches/offset.sp`, `benches/slot_timing.spice`, `scripts/trip.tcl` | comparator and loop behind a stand-in of the cdac's own devices, with the slot pulses of the core at the corner; cold start from both C_cal plates at 0 V with the reset held through power-down; trip points at the ADC input with the loop frozen before calibration, after 128 cycles, and 16 and 32 cycles after a 100 us power-down | 1.2 to 1.7 min a sample (109.1 min for all 80) |
-| trip | `benches/trip.sp`, `scripts/nominal_trip.tcl` | comparator behind the real cdac, loaded by the real sar_logic; MSB decisions on a slow ramp, each after the MSB wait that sar_logic makes at the corner; the nominal trip point | 0.5 to 0.7 min, and 0.5 to 0.7 min in `signoff/comparator.toml` |
-| overload | `benches/overload.sp`, `scripts/overload.tcl` | as offset, without mismatch: 100 conversions at twice full scale, then the trip point; a walk of C_cal through the shorted decision's turnover with +1 and -1 LSB residues ahead of the short, referred to the ADC input by two ramps | 2.6 to 3.1 min |
-| loop | `benches/loop.sp`, `scripts/loop.tcl` | two whole cores (cdac, comparator, sar_logic) with C_cal set 10 mV off either way, six conversions each; conversions that stepped toward balance and the mean step | 1.9 to 3.8 min |
+| convert | `benches/convert.sp`, `scripts/convert.tcl` | twelve conversions of the whole slice at {fs}: inputs 1/16 LSB and 1.5 LSB inside full scale and 0.4 mV above transitions at several bits; code error, margin and power | 5.8 min at tt, 2.1 and 2.2 min at ss_cold and ss_hot (d_cosim), 6.1 min at ff_hot, 4.3 min at 30 MS/s |
+| wakeup | `benches/wakeup.sp`, `scripts/wakeup.tcl` | reset, a slow ramp through the 128 calibration cycles, 1 us power-down, wake; missing codes and both ready counts | 29.6 min |
+| standby | `benches/standby.sp`, `scripts/standby.tcl`, `scripts/standby_nodes.tcl` | three conversions, then 155 us of power-down at 70 C, the clock running through its first 5 us and last 10 us; largest 1 us average of the supply current, and the sar_logic gate nodes between 0.3 and 1.5 V at its end | 4.7 min |
+| offset | `benches/offset.sp`, `benches/slot_timing.spice`, `scripts/trip.tcl` | comparator and loop behind a stand-in of the cdac's own devices, with the slot pulses of the core at the corner; cold start from both C_cal plates at 0 V with the reset held through power-down; trip points at the ADC input with the loop frozen before calibration, after 128 cycles, and 16 and 32 cycles after a 100 us power-down | 1.3 to 2.1 min a sample (129.5 min for all 80) |
+| trip | `benches/trip.sp`, `scripts/nominal_trip.tcl` | comparator behind the real cdac, loaded by the real sar_logic; MSB decisions on a slow ramp, each after the MSB wait that sar_logic makes at the corner; the nominal trip point | 0.5 to 0.8 min, and 0.5 to 0.7 min in `signoff/comparator.toml` |
+| overload | `benches/overload.sp`, `scripts/overload.tcl` | as offset, without mismatch: 100 conversions at twice full scale, then the trip point; a walk of C_cal through the shorted decision's turnover with +1 and -1 LSB residues ahead of the short, referred to the ADC input by two ramps | 2.8 to 3.6 min |
+| loop | `benches/loop.sp`, `scripts/loop.tcl` | two whole cores (cdac, comparator, sar_logic) with C_cal set 10 mV off either way, six conversions each; conversions that stepped toward balance and the mean step | 1.8 to 3.5 min, and 2.1 min at ss_rc_low in `signoff/crossed.toml` |
 
 The whole slice costs about 25 s of CPU a conversion at tt with the sequencer
 as kit-cell transistors, and about 14 s with the sequencer in d_cosim. The
@@ -230,10 +235,16 @@ changed one convert code at tt and at ff_hot and lost the operating point at
 ss_cold (convert) and ss_hot (loop). Every deck keeps the default reltol.
 The standby record holds the clock low through 140 us of its power-down.
 
-The CI run of commit df8c061 took 29 minutes of wall time and 185.4
-CPU-minutes of analysis, 4.0 of them in its fault run, with the same figures
-as the CI run of 418f9de in Results. That is still over the plan's budget of
-180 CPU-minutes. Its longest run, the wakeup record, took 23.6 minutes.
+The CI run of commit 13c81b6 took 39 minutes of wall time and 220.9
+CPU-minutes of analysis, 5.5 of them in its fault run and 2.1 in
+`signoff/crossed.toml`. That is over the plan's budget of 180 CPU-minutes.
+Its longest run, the wakeup record, took 29.6 minutes. The CI run of commit
+df8c061, before the slot change, took 29 minutes and 185.4 CPU-minutes.
+Most runs took more CPU in the later run (wakeup 29.6 against 23.6 minutes,
+offset 129.5 against 109.1 for all 80, convert at tt 5.8 against 4.6), while
+loop took less (1.8 to 3.5 against 1.9 to 3.8 minutes). The slot change adds
+gates and nodes to every conversion; how much of the rise it causes, apart
+from the machine's load, was not measured.
 
 The CI run of commit 418f9de took 48 minutes of wall time and about 259
 CPU-minutes of analysis, 6.3 of them in its fault run. That is over the
@@ -266,7 +277,7 @@ Block benches, run by hand while designing (schematic, tt unless named; `make bl
 | `benches/cdac_settle.sp` | sampling time constant 0.164 ns (0.238 ns at ss_cold), attenuation 0.747, transfer error 0.024 LSB, bit step settled to 1/8 LSB in 0.47 ns | 10.5 s |
 | `benches/cdac_settle_drawn.sp` | attenuation with the extracted comparator as the load: 0.628 at tt, 0.713 at ss_cold, 0.693 at ss_hot, 0.532 at ff_hot (make block on commit 327109f), the loop deck's referral | 10 s |
 | `benches/cdac_leak.sp` | cdac leakage at 70 C, 0.9 nA in power-down | 7.7 s |
-| `benches/sar_logic_tb.sp` | one conversion per told code with a stand-in comparator, codes 0 and 63 calibrating, an unresolved slot, a held reset through power-down: bit cycle 1.25 ns, slot 4.01 ns, margin 24.6 ns with the stand-in, power-down leakage 4.5 nA at 70 C | 105 to 148 s |
+| `benches/sar_logic_tb.sp` | one conversion per told code with a stand-in comparator, codes 0 and 63 calibrating, an unresolved slot, a held reset through power-down: bit cycle 1.21 ns, slot 2.95 ns, margin 25.6 ns with the stand-in, the slot timer 2.79 ns (4.47 ns at ss_cold, 4.79 ns at ss_hot), power-down leakage 4.5 nA at 70 C, make block on commit 13c81b6 | 105 to 148 s |
 | `benches/sar_logic_vcmt.sp` | C_cal reaches 95 % of vcmt 1131 ns after a wake at tt, and the held reset's replica fires at 1306 ns (1296 and 1549 ns at ss_cold, 939 and 1045 ns at ff_hot), make block on commit 327109f | 1 s |
 | `benches/review_core_timing.sp` | slot pulses of sar_logic in the whole core, copied into `benches/slot_timing.spice` | 35 to 45 s |
 | `benches/review_pd_phases.sp` | `make review-pd-phases`: pd released at six phases of clk on the whole slice with the extracted comparator, see `doc/design_review.rst` | 150 CPU-min for both decks |
