@@ -172,7 +172,9 @@ check, runs the Tcl unit tests, prints `signoff/pending`, runs the
 whole sign-off of the three configurations, `signoff/vicwakesar.toml` (the
 slice), `signoff/comparator.toml` (the drawn comparator) and
 `signoff/crossed.toml` (the slice's offset loop at ss_rc_low), and closes
-with the analysis CPU of every simulation that the sign-off ran.
+with the analysis CPU of every simulation that the sign-off ran. The first
+and the last include `signoff/slice.toml`, which holds the slice's cells and
+its loop deck, so both simulate the same netlists.
 
 | Target | What it does |
 |---|---|
