@@ -1,5 +1,6 @@
 * Slot pulses of sar_logic in the whole core at each corner, from
-* benches/review_core_timing.sp on the schematic cells (threshold to threshold
+* benches/review_core_timing.sp on the schematic cells, make block on the
+* netlists of commit 13c81b6 (threshold to threshold
 * at vdd/2, mean of two conversions): bit latch, bit latch fall to cal, cal to
 * slot latch, slot latch, slot latch fall to cal fall, to share, share. The
 * MSB waits 0.96, 1.53, 1.50 and 0.66 ns from the fall of trk to its latch.
@@ -11,7 +12,7 @@
 * of the schematic comparator's own small offset (about 0.25 mV), a decision
 * near balance; one that never resolves ends at the timer, 2.79 ns at tt,
 * 4.47 ns at ss_cold, 4.79 ns at ss_hot and 1.98 ns at ff_hot
-* (benches/sar_logic_tb.sp).
+* (benches/sar_logic_tb.sp, make block on the same netlists).
 * The deck's control section sets hot from the simulated temperature, which
 * tells ss_cold from ss_hot, since both run at 1.62 V.
 .param hot=0

@@ -961,28 +961,34 @@ resolved decision: 2 of 12 conversions stepped, by 0.08 mV. The slot latch
 now falls once the decision has resolved (resolved_n on a fourth input of
 the strobe gate, and cal_end on resolved or the timer), and the timer only
 bounds a decision that never resolves. A longer RC alone (50 um) gave a
-2.68 ns timer at ss_rc_low and 4.78 ns at ss_cold, and the 3.3 ns that
+2.68 ns timer at ss_rc_low and 4.78 ns at ss_cold (sar_logic_tb by hand on
+an uncommitted variant, schematic, stand-in comparator), and the 3.3 ns that
 ss_rc_low needs would have left an unresolved slot at ss_cold ending about
 0.5 ns before the next clock edge. The timer is now a 10 um RC stage, for
 the part of the decision that follows the passives, and a 1.3 um
 long-channel NMOS into a 5 um MIM, for the part that follows the
 transistors: 3.70 ns at ss_rc_low, 4.47 ns at ss_cold, 4.79 ns at ss_hot,
-2.56 ns at ff_hot_lv and 1.98 ns at ff_hot (``benches/sar_logic_tb.sp``).
+2.56 ns at ff_hot_lv and 1.98 ns at ff_hot (``benches/sar_logic_tb.sp`` by
+hand on the netlists of commit 13c81b6, schematic, stand-in comparator).
 An NMOS stage of 1 um left only 0.09 ns between a resolved end and the
 timer at ff_hot_lv, where the supply slows the StrongARM more than the
-timer.
+timer (loop deck and sar_logic_tb by hand on an uncommitted variant,
+extracted comparator in the loop deck).
 
 The resolved path first cost margin. With the flag at minimum size and the
 latch gate's NMOS at 1.68, latch fell 0.64 ns after valid at ss_hot, and
 convert's margin fell from 3.77 to 3.24 ns at ss_hot and from 2.70 to
 2.59 ns at ss_cold. An OAI latch gate driven by resolved itself slowed
-every bit cycle with its added drain capacitance (2.19 and 2.84 ns). The
+every bit cycle with its added drain capacitance (2.19 and 2.84 ns). These
+figures come from ``signoff sim`` convert on uncommitted variants,
+extracted comparator, against the CI run of commit 418f9de. The
 flag's stack and output are now three times wider, so resolved_n falls
 0.09 ns after valid at ss_hot, and the latch gate's NMOS is 3.36, so every
 latch falls sooner after settle or strobe_n: convert's margin is 3.18 ns at
 ss_cold and 3.89 ns at ss_hot (``signoff sim`` on the netlists of commit
 13c81b6; 2.78 and 3.38 ns with the NMOS at 1.68, 3.06 and 3.77 ns at
-2.52). With the loop deck by hand on the extracted comparator, every
+2.52, both uncommitted variants). With the loop deck by hand on the
+netlists of commit 13c81b6 and the extracted comparator, every
 conversion steps C_cal toward balance at the four locked corners and at
 ss_rc_low, ff_hot_lv, ss_cold_hv and ff_rc_high, and at each of these but
 tt, whose run saved no slot timing, a resolved decision ends the slot latch
@@ -992,7 +998,8 @@ Loop deck started with held high
 --------------------------------
 
 The loop deck runs without a reset, since one would clear C_cal, and held
-is bistable without one. With a first cut of the slot logic above, the operating point at
+is bistable without one. With a first cut of the slot logic above (loop
+deck by hand on an uncommitted variant), the operating point at
 ff_hot_lv came out with held high, so clr stayed high until the first eoc
 and cleared nine tenths of the C_cal imbalance in conversion 1: 7 of 12
 conversions stepped the right way. The deck now starts held low by .ic, as
